@@ -1,0 +1,34 @@
+* supply, clock, reset and input around the whole filter
+* the deck sets range_level, amp, ripple and trel before including this
+
+.include $ROOT/cells/aalf_core.spice
+.include $ROOT/rtl/aalf_divider.spice
+
+.param tclk=7.8125u tedge=5n rsource=1k
+.param vcm={vdd/2}
+
+* supply with an optional 1 khz ripple of the given peak amplitude
+vdd vdd 0 dc {vdd} sin({vdd} {ripple} 1k 0)
+
+* 128 khz bench clock, low at t = 0
+vclk clksrc 0 pulse(0 {vdd} {tclk/2} {tedge} {tedge} {tclk/2-tedge} {tclk})
+rclk clksrc clk {rsource}
+
+* reset held through the operating point, released in a clock low phase
+vrstn rstsrc 0 pwl(0 0 {trel} 0 {trel+tedge} {vdd})
+rrstn rstsrc rst_n {rsource}
+
+vrange rangesrc 0 {range_level}
+rrange rangesrc range_sel {rsource}
+
+* differential step at reset release, from the instrumentation amplifier's output impedance
+vinp inpsrc 0 pwl(0 {vcm} {trel} {vcm} {trel+tedge} {vcm+amp/2})
+vinn innsrc 0 pwl(0 {vcm} {trel} {vcm} {trel+tedge} {vcm-amp/2})
+rinp inpsrc vinp {rsource}
+rinn innsrc vinn {rsource}
+
+xfilter vdd 0 vinp vinn voutp voutn clk range_sel rst_n aalf_core
+
+* adc sampling load
+cloadp voutp 0 1p
+cloadn voutn 0 1p

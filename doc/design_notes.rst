@@ -1,0 +1,134 @@
+Design notes
+============
+
+Each failure met while designing is kept here with its cause and its fix, newest last within each
+block. Figures name the run that produced them. Tool facts learned on the way are at the end.
+
+Filter core
+-----------
+
+Integrator arrays checked with ideal amplifiers
+   Before the transistor OTAs existed, the two arrays and the prefilter were run in a scratch deck with
+   voltage-controlled sources as amplifiers and ideal phase sources. The first run reached only 6 mV for a
+   0.2 V step. Cause: the scratch deck's p2 source was the complement of what it should be, so p1 and p2
+   overlapped. With p2 high in the clock's low half the chain read 250.19 Hz and -0.08 dB, which confirmed
+   the signs of the cross-coupled Cfb and C2 and the unit counts (CA = 115, CB = 58). This scratch deck is
+   not part of the project, since it holds ideal elements.
+
+Whole-filter transient run time
+   The first transistor step run used gear integration at reltol 1e-4 and took 34 s for the first 100 us,
+   with points crowded into the 40 to 400 ns after each phase edge where the OTAs settle. Trapezoidal
+   integration at reltol 1e-3 was faster but stopped after 92 clocks with a too-small time step. Gear at
+   reltol 1e-3 is used for the long records. The offset bench keeps reltol 1e-4, because it resolves
+   drifts of microvolts.
+
+Amplifiers and bias
+-------------------
+
+Folded cascode gain
+   A plain folded cascode reached only 53 dB at tt. Cause: sg13_lv_nmos gives gm/gds of about 30 (about
+   15 at L = 0.3 um and 38 at L = 4 um at a 0.25 V drain), and the top sources sat at the edge of
+   saturation. Fix: the NMOS cascodes are gain-boosted by small amplifiers that hold each folding node at
+   vbnc, and the top sources are wider, biased through a drain level proportional to kT/q. The stability
+   bench then read 70 to 76 dB over the three corners.
+
+Boost amplifier in triode at ff_hot
+   The boost amplifier's input device had 0.11 V across it against a 0.15 V saturation voltage at ff_hot.
+   Fix: a 1u/2u input pair, which needs a higher gate voltage.
+
+Stability bench operating point at ff_hot
+   With 1 TOhm (and with 10 GOhm) DC resistors around the loop the operating point failed at ff_hot. Cause:
+   about 26 pA of gate leakage of the input pair at 85 C lifted the summing nodes, and junction leakage
+   raised cmfb, so the outputs railed. Fix: 1 TH inductor breaks, exact at DC, with the low-frequency loop
+   gain read at 100 Hz. The leakage is real and loads the summing nodes below about 100 Hz at 85 C.
+
+Common-mode loop gain bench artefact
+   A resistor-fed DC path for the common-mode loop made its gain look like 8 dB. With the inductor break it
+   reads 36 to 44 dB.
+
+OTA 1/f noise over its share
+   The first OTA integrated 26.0 uVrms from 0.5 to 250 Hz at tt. Its input noise reaches the filter input
+   with a noise gain of (Cin + Cfb)/Cin = 2, so with 36 uV of kT/C the estimate would have been about
+   63 uV against 60. The contributions were all 1/f and nearly equal: input pair 10.6, top PMOS 10.6,
+   folding NMOS 9.9 uV. Fix: input pair 40u/2u, folding NMOS 16u/7u, top PMOS 8u/4u. The OTA now
+   integrates to 14.3 uV and the estimate to 45.9 uV (noise bench, tt, schematic).
+
+Top PMOS in triode at ff_hot
+   A 6u/6u top PMOS, tried for noise, went into triode at ff_hot where vbpc leaves it 0.25 V. DC gain fell
+   to 65.8 dB and the common-mode loop gain to 14.5 dB. Fix: 8u/4u.
+
+Stability operating point lost at ss_cold
+   Boost devices at 2u/4u together with the 6u/6u top PMOS made gmin and source stepping fail at ss_cold.
+   The cause was not found. The boost devices stay at 1u/2u, where they add little noise once the
+   folding NMOS is long.
+
+Bias start-up from a steady supply
+   The first start-up coupled a capacitor from vdd, so it could only act during the supply ramp, and a
+   bias held at zero current on a steady supply stayed there. Fix: an always-armed long PMOS (0.3u/20u)
+   gated from vcmo, cleared once the reference runs. It draws about 50 nA after start-up at tt, which the
+   plan's zero-current start-up does not allow for. The startup bench restarts the bias from a held zero
+   state in under 1 us at every corner, but the reference also restarts without the start-up device from
+   that held state (5.4 us at tt, 76 us at ss_cold), so the bench does not prove that the start-up is
+   needed.
+
+Phases and divider
+------------------
+
+Phase edges read too slow
+   With a 10 ns step and reltol 1e-3 the phase bench read 3.7 ns edges where they are 1.8 ns. Fix: reltol
+   1e-4 in that deck.
+
+Non-overlap longer than needed
+   The first delay line (110 um of rhigh into one unit capacitor) gave 75 ns at tt and 110 ns at ss_cold.
+   At 80 um it gives 55 ns at tt, 81 ns at ss_cold and 34 ns at ff_hot, which returns about 30 ns of
+   settling time at ss_cold.
+
+Phase bench measurement
+   The first cut of the bench's measurement loop called vecmin and vecmax with two arguments, which they do
+   not take, and printed nonsense. Fix: two-argument lesser and greater through define. The loop was then
+   checked in a scratch deck on ideal lines with set gaps of 40 and 60 ns, leads of 15 and 25 ns, a 10 ns
+   edge and a planted runt pulse, with the values swapped between the phases in both orders.
+
+Measurement
+-----------
+
+Step fit with a free offset
+   A fit that also frees an output offset building up with the section's dynamics cannot tell it from the
+   step's own final value after a single step from rest. For 10 uV rms of error on a 0.2 V step the gain
+   spread is 0.13 dB at 5.1 kHz prefilter and 2.9 dB in range B. The step measurement therefore fits no
+   built-up offset, and the fit raises when its gain spread exceeds 0.02 dB or its corner spread 0.1 %.
+   Without mismatch the differential offset of the step benches is zero by symmetry. An offset left in the
+   record reads as gain (10 mV on a 0.2 V step reads as +0.42 dB), so the step rows are not run with
+   mismatch.
+
+Tool facts
+----------
+
+* ngspice's tran step argument is also the largest internal step unless a maximum is given, so
+  ``tran 10n 3.2m`` took 2 min for a record that ``tran 0.5u 3.2m`` gave in 30 s with the same result.
+* A failed ``meas`` in ngspice keeps an old value or a zero. Decks print no figure that a failed meas
+  could feed.
+* signoff reads every project file that a deck includes into the deck and replaces ``$ROOT`` in all of
+  them. It drops the include of the kit's standard cells and supplies the cells it needs itself.
+* ngspice lower-cases d_cosim's sim_args and does not expand environment variables in them. Under signoff
+  the .vvp path is linked into the run folder as ``cosimN``, which avoids both. A hand run needs a
+  ``$root`` link in its run folder.
+* A missing .vvp in d_cosim is only a warning and leaves the output at 0, so the phases bench checks that
+  clkf toggles.
+* Icarus's d_cosim shim sets every input to 0 at start, and maps the input vector most-significant bit
+  first. Compiling the whole kit library needs ``-s`` with the top's name. Icarus prints about 68
+  ``sorry: ifnone`` lines for the kit's specify blocks, which the build filters.
+* In a plain Icarus bench with rst_n low from t = 0, asynchronous-reset flip-flops stay unknown until the
+  first clock edge, because no reset edge arrives at time 0. The divider's gate enable is therefore
+  ``enable & rst_n``.
+* An adc_bridge whose two thresholds are equal never outputs an unknown. A band between them would put x
+  on clk, which Verilog counts as a rising edge.
+* ``meas`` does not work on .noise plots. Index the spectrum vectors instead. The totals of a second
+  .noise land in the plot noise4.
+* rhigh makes thermal noise in .noise: a 0.5u x 88u leg read 285.3 kOhm and 68.8 nV/rtHz, which is
+  4kTR at 27 C.
+* After a .noise, the current plot is the totals plot. ngspice's per-device ``inoise_total_n`` names there
+  are shifted by one source, so the ``onoise_total_n`` names are read instead.
+* An ``.ic`` on the reference nodes is no hold for a start-up test: released at t = 0 it kicks the
+  reference through coupling. MOS bench switches released over 1 us serve.
+* Two ``signoff sim`` runs of the same bench at once are refused unless one is given ``--out``.

@@ -1,0 +1,62 @@
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from measure import MeasurementError
+from measure.stepfit import MINIMUM_SAMPLES, fit_step
+from measure.waveform import falling_edges, read_columns, require, value_at
+
+SAMPLE_LEAD = 50e-9
+
+
+def measure(path, amplitude, step_time, offset=False):
+    time, vout, phase = require(read_columns(path), ["time", "vout", "p1"], path)
+    if not time[0] <= step_time < time[-1]:
+        raise MeasurementError(f"step time {step_time:.6g} s lies outside the record of {path}")
+
+    edges = falling_edges(time, phase, 0.5 * phase.max())
+    edges = edges[(edges > step_time) & (edges - SAMPLE_LEAD >= time[0])]
+    if len(edges) < MINIMUM_SAMPLES:
+        raise MeasurementError(
+            f"truncated record: {len(edges)} p1 falling edges after the step, at least {MINIMUM_SAMPLES} needed")
+
+    spacing = np.diff(edges)
+    period = float(np.median(spacing))
+    # a missing or extra clock pulse would shift every later sample of the model
+    if np.max(np.abs(spacing - period)) > 0.01 * period:
+        raise MeasurementError(f"p1 edges are not evenly spaced: {spacing.min():.6g} s to {spacing.max():.6g} s")
+
+    samples = value_at(time, vout, edges - SAMPLE_LEAD)
+    return fit_step(samples, (edges[0] - step_time) / period, amplitude, 1.0 / period, offset=offset)
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="python3 -m measure.step")
+    parser.add_argument("--amplitude", type=float, required=True, help="differential input step in V")
+    parser.add_argument("--step-time", type=float, required=True, help="time of the input step in s")
+    parser.add_argument("--file", default="step.dat", help="wrdata file in $SIGNOFF_DIR with columns time vout p1")
+    parser.add_argument("--free-offset", action="store_true",
+                        help="fit an output offset that builds up with the filter from the step")
+    options = parser.parse_args(arguments)
+
+    try:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            raise MeasurementError("SIGNOFF_DIR is not set")
+        fit = measure(Path(folder) / options.file, options.amplitude, options.step_time, options.free_offset)
+    except MeasurementError as error:
+        print(f"step: {error}", file=sys.stderr)
+        return 1
+
+    print(f"corner_hz = {fit.corner_hz:.4f}")
+    print(f"dc_gain_db = {fit.dc_gain_db:.5f}")
+    print(f"prefilter_hz = {fit.prefilter_hz:.1f}")
+    print(f"fit_residual_mv = {fit.residual_rms * 1e3:.5f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

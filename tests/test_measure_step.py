@@ -1,0 +1,96 @@
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure import MeasurementError
+from measure.step import main, measure
+
+AMPLITUDE = 0.2
+STEP_TIME = 20.3e-6
+
+
+def write_step(path, fs=128e3, prefilter_hz=5.1e3, clocks=420, skip=None, vdd=1.2):
+    # p1 falls in the middle of each clock, and v2 moves 1 us later in p2 with a 20 ns ramp
+    period = 1 / fs
+    tau = 1 / (2 * math.pi * prefilter_hz)
+    v1 = v2 = 0.0
+    knots = []
+    for k in range(clocks):
+        start = k * period
+        if k != skip:
+            knots += [(start + 50e-9, v2, 0.0), (start + 60e-9, v2, vdd),
+                      (start + 3.85e-6, v2, vdd), (start + 3.86e-6, v2, 0.0)]
+        edge = start + 3.855e-6
+        sample = AMPLITUDE * (1 - math.exp(-(edge - STEP_TIME) / tau)) if edge > STEP_TIME else 0.0
+        v1 += (sample - v2) / 115
+        knots.append((start + 4.855e-6, v2, 0.0))
+        v2 = (58 * v2 + v1) / 59
+        knots.append((start + 4.875e-6, v2, 0.0))
+    path.write_text(" time vout p1\n" + "".join(f" {t:.9e} {v:.9e} {p:.9e}\n" for t, v, p in knots))
+
+
+def test_reads_corner_and_gain_from_a_record(tmp_path):
+    write_step(tmp_path / "step.dat")
+    fit = measure(tmp_path / "step.dat", AMPLITUDE, STEP_TIME)
+    assert fit.corner_hz == pytest.approx(250.21, rel=1e-3)
+    assert fit.dc_gain_db == pytest.approx(0.0, abs=0.01)
+    assert fit.prefilter_hz == pytest.approx(5.1e3, rel=1e-2)
+
+
+def test_range_b_record(tmp_path):
+    write_step(tmp_path / "step.dat", fs=32e3)
+    fit = measure(tmp_path / "step.dat", AMPLITUDE, STEP_TIME)
+    assert fit.corner_hz == pytest.approx(62.62, rel=1e-3)
+
+
+def test_wrong_amplitude_moves_the_gain(tmp_path):
+    write_step(tmp_path / "step.dat")
+    assert measure(tmp_path / "step.dat", 0.1, STEP_TIME).dc_gain_db == pytest.approx(6.0206, abs=0.01)
+
+
+def test_missing_clock_pulse_raises(tmp_path):
+    write_step(tmp_path / "step.dat", skip=200)
+    with pytest.raises(MeasurementError, match="not evenly spaced"):
+        measure(tmp_path / "step.dat", AMPLITUDE, STEP_TIME)
+
+
+def test_step_outside_record_raises(tmp_path):
+    write_step(tmp_path / "step.dat")
+    with pytest.raises(MeasurementError, match="outside the record"):
+        measure(tmp_path / "step.dat", AMPLITUDE, 1.0)
+
+
+def test_command_prints_figures(tmp_path):
+    write_step(tmp_path / "step.dat")
+    root = Path(__file__).resolve().parents[1]
+    result = subprocess.run(
+        [sys.executable, "-m", "measure.step", "--amplitude", "0.2", "--step-time", str(STEP_TIME)],
+        cwd=root, env={**os.environ, "SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert set(figures) == {"corner_hz", "dc_gain_db", "prefilter_hz", "fit_residual_mv"}
+    assert float(figures["corner_hz"]) == pytest.approx(250.21, rel=1e-3)
+    assert float(figures["dc_gain_db"]) == pytest.approx(0.0, abs=0.01)
+
+
+def test_command_fails_without_record(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert main(["--amplitude", "0.2", "--step-time", "1e-6"]) == 1
+    assert "missing file" in capsys.readouterr().err
+    monkeypatch.delenv("SIGNOFF_DIR")
+    assert main(["--amplitude", "0.2", "--step-time", "1e-6"]) == 1
+    assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+def test_command_fails_on_inverted_output(tmp_path, monkeypatch, capsys):
+    write_step(tmp_path / "step.dat")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert main(["--amplitude", "-0.2", "--step-time", str(STEP_TIME)]) == 1
+    captured = capsys.readouterr()
+    assert "inverted" in captured.err
+    assert captured.out == ""
