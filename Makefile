@@ -39,9 +39,7 @@ sim: setup rtl
 	@if [[ -n "$(VDD)" ]] && ! $(PYTHON) -c 'import sys; v = float(sys.argv[1]); sys.exit(not 1.08 <= v <= 1.32)' "$(VDD)" 2>/dev/null; then \
 	  echo "error: VDD=$(VDD) is outside the allowed range 1.08 to 1.32 V" >&2; exit 2; fi
 	signoff sim $(CONFIG) step_$(shell echo $(RANGE) | tr AB ab) --corner $(corner_name_$(CORNER)) \
-	  $(if $(TEMP)$(VDD),--at $(if $(TEMP),temp=$(TEMP))$(if $(and $(TEMP),$(VDD)),$(comma))$(if $(VDD),vdd=$(VDD)))
-
-comma := ,
+	  $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDD),--at vdd=$(VDD))
 
 test: setup rtl
 	$(PYTHON) -m pytest -q tests

@@ -38,16 +38,24 @@ xarr2 v1p v1n w2p w2n sum2p sum2n vcmi vcmo p1 p1b p1e p2 p2b p2e rst vdd 0 aalf
 xota2 vdd 0 sum2n sum2p w2p w2n cmfb2 vbp vbpc vbnc vbn aalf_ota
 xcm2 vdd 0 w2p w2n vcmo vbcm cmfb2 p1 p1b p2 p2b rst rstb aalf_cmfb
 
-.option method=gear reltol=1e-4
+* gear at reltol 1e-4 with 1e13 ohm shunts, as in the step benches
+.option method=gear reltol=1e-4 rshunt=1e13
 .save v(v1p) v(v1n) v(p1)
 
 .control
 set num_threads=1
-tran 0.5u 300u
-let v1 = v(v1p) - v(v1n)
-let p1 = v(p1)
-set wr_singlescale
-set wr_vecnames
-wrdata offset.dat v1 p1
+tran 0.5u 220u
+
+* an aborted transient must leave no record behind
+let tend = time[length(time) - 1]
+if tend < 219u
+  echo "error: the transient stopped at $&tend s"
+else
+  let v1 = v(v1p) - v(v1n)
+  let p1 = v(p1)
+  set wr_singlescale
+  set wr_vecnames
+  wrdata offset.dat v1 p1
+end
 .endc
 .end

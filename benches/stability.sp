@@ -159,34 +159,12 @@ foreach loop 1 2 3 4
   let tv = -vx/vy
   let ti = (1 - jy)/jy
   let loopgain = (tv*ti - 1)/(tv + ti + 2)
-  let loopmag = abs(loopgain)
-  let loopphase = 180/pi*cph(loopgain)
-  meas ac unity when loopmag=1 fall=1
-  meas ac phaseu find loopphase when loopmag=1 fall=1
-  meas ac lowgain find loopmag at=100
-  let ugf_mhz = unity/1e6
-  let gain_db = db(lowgain)
-  let pm_deg = 180 + phaseu
-  if $loop = 1
-    echo "ota1_pm_deg = $&pm_deg"
-    echo "ota1_gain_db = $&gain_db"
-    echo "ota1_ugf_mhz = $&ugf_mhz"
-  end
-  if $loop = 2
-    echo "ota2_pm_deg = $&pm_deg"
-    echo "ota2_gain_db = $&gain_db"
-    echo "ota2_ugf_mhz = $&ugf_mhz"
-  end
-  if $loop = 3
-    echo "ota1_cm_pm_deg = $&pm_deg"
-    echo "ota1_cm_gain_db = $&gain_db"
-    echo "ota1_cm_ugf_mhz = $&ugf_mhz"
-  end
-  if $loop = 4
-    echo "ota2_cm_pm_deg = $&pm_deg"
-    echo "ota2_cm_gain_db = $&gain_db"
-    echo "ota2_cm_ugf_mhz = $&ugf_mhz"
-  end
+  * phase margin, crossing and low-frequency gain are read by measure.loop
+  let t_re = real(loopgain)
+  let t_im = imag(loopgain)
+  set wr_singlescale
+  set wr_vecnames
+  wrdata loop{$loop}.dat t_re t_im
 end
 .endc
 

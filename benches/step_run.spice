@@ -1,8 +1,10 @@
 * step record and summing-node check, shared by both ranges
 * the deck sets tstop, tmax and twin with .csparam
 
-* trapezoidal integration stopped with a too-small step after 92 clocks, so gear is used
-.option method=gear reltol=1e-3
+* trapezoidal integration, and gear at reltol 1e-3, stopped with a too-small step while a phase
+* delay line ramped, so gear runs at reltol 1e-4. The 1e13 ohm shunts give the nodes that cold switches
+* leave open a leakage path.
+.option method=gear reltol=1e-4 rshunt=1e13
 .save v(voutp) v(voutn) v(xfilter.p1) v(xfilter.sum1p) v(xfilter.sum1n) v(xfilter.sum2p) v(xfilter.sum2n) v(xfilter.vcmi)
 
 .control
@@ -11,20 +13,26 @@ set num_threads=1
 * tmax also caps the internal step, so keep it near a tenth of a clock period
 tran $&tmax $&tstop
 
-let vout = v(voutp) - v(voutn)
-let p1 = v(xfilter.p1)
-set wr_singlescale
-set wr_vecnames
-wrdata step.dat vout p1
+* an aborted transient must leave no record and no figure behind
+let tend = time[length(time) - 1]
+if tend < tstop - 1u
+  echo "error: the transient stopped at $&tend s"
+else
+  let vout = v(voutp) - v(voutn)
+  let p1 = v(xfilter.p1)
+  set wr_singlescale
+  set wr_vecnames
+  wrdata step.dat vout p1
 
-* summing-node common modes against vcmi
-let tfrom = tstop - twin
-let sum1_cm = (v(xfilter.sum1p) + v(xfilter.sum1n))/2 - v(xfilter.vcmi)
-let sum2_cm = (v(xfilter.sum2p) + v(xfilter.sum2n))/2 - v(xfilter.vcmi)
-meas tran sum1_err avg sum1_cm from=$&tfrom to=$&tstop
-meas tran sum2_err avg sum2_cm from=$&tfrom to=$&tstop
-let sum1_mv = sum1_err*1000
-let sum2_mv = sum2_err*1000
-echo "sum1_cm_error_mv = $&sum1_mv"
-echo "sum2_cm_error_mv = $&sum2_mv"
+  * summing-node common modes against vcmi
+  let tfrom = tstop - twin
+  let sum1_cm = (v(xfilter.sum1p) + v(xfilter.sum1n))/2 - v(xfilter.vcmi)
+  let sum2_cm = (v(xfilter.sum2p) + v(xfilter.sum2n))/2 - v(xfilter.vcmi)
+  meas tran sum1_err avg sum1_cm from=$&tfrom to=$&tstop
+  meas tran sum2_err avg sum2_cm from=$&tfrom to=$&tstop
+  let sum1_mv = sum1_err*1000
+  let sum2_mv = sum2_err*1000
+  echo "sum1_cm_error_mv = $&sum1_mv"
+  echo "sum2_cm_error_mv = $&sum2_mv"
+end
 .endc

@@ -59,3 +59,27 @@ the test or run that covers it now, or says that it is not built yet.
        Benches start with clk low and rst_n low for at least one period.
      - The phases bench through d_cosim. The divider's self-checking bench and Icarus reset test are
        not built yet and are listed in signoff/pending.
+
+A second reading of the plan against the specification found the case below. It was worked by hand and
+then fixed in the bench before the bench first ran.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The ripple bench would read the mismatch offset still settling after reset as ripple. After
+       release the output moves to its offset with the filter's own response (about exp(-1111 t)), so
+       79 % of it is still to come at 0.5 ms, and over a 3 ms window the tail has a 1 kHz part of about
+       0.09 times the offset. A 2.2 mV offset would then read 40 dB with no ripple at all, and a tail in
+       opposite phase could hide a real miss.
+     - serious
+     - The ripple bench runs each mismatch sample twice in one deck, with and without the ripple, and
+       fits the 1 kHz sine to the difference of the two outputs.
+     - benches/ripple.sp, and tests/test_measure_ripple.py, where a decaying tail present in both runs
+       leaves the reading unmoved and the same tail without the quiet run shifts a 20 uV reading by 18 %.

@@ -2,9 +2,8 @@ import argparse
 import math
 import os
 import sys
-from pathlib import Path
 
-from measure import MeasurementError
+from measure import MeasurementError, run_folder
 from measure.noise import band_noise, kt_over_c, root_sum_square
 from measure.waveform import read_columns, require
 
@@ -59,9 +58,7 @@ def main(arguments=None):
     options = parser.parse_args(arguments)
 
     try:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise MeasurementError("SIGNOFF_DIR is not set")
+        folder = run_folder()
         celsius = os.environ.get("SIGNOFF_TEMP")
         if celsius is None:
             raise MeasurementError("SIGNOFF_TEMP is not set")
@@ -69,7 +66,7 @@ def main(arguments=None):
             temperature = float(celsius) + 273.15
         except ValueError:
             raise MeasurementError(f"SIGNOFF_TEMP is not a number: {celsius!r}") from None
-        total, parts = estimate(Path(folder) / options.ota, Path(folder) / options.prefilter,
+        total, parts = estimate(folder / options.ota, folder / options.prefilter,
                                 temperature, options.low, options.high)
     except MeasurementError as error:
         print(f"noise_estimate: {error}", file=sys.stderr)

@@ -1,11 +1,9 @@
 import argparse
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from measure import MeasurementError
+from measure import MeasurementError, run_folder
 from measure.waveform import falling_edges, read_columns, require, value_at
 
 SAMPLE_LEAD = 50e-9
@@ -43,10 +41,8 @@ def main(arguments=None):
     options = parser.parse_args(arguments)
 
     try:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise MeasurementError("SIGNOFF_DIR is not set")
-        offset, residual = measure(Path(folder) / options.file, options.ratio, options.skip)
+        folder = run_folder()
+        offset, residual = measure(folder / options.file, options.ratio, options.skip)
     except MeasurementError as error:
         print(f"offset: {error}", file=sys.stderr)
         return 1

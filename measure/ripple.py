@@ -1,12 +1,10 @@
 import argparse
 import math
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from measure import MeasurementError
+from measure import MeasurementError, run_folder
 from measure.waveform import read_columns, require, value_at
 
 RIPPLE_AMPLITUDE = 0.020
@@ -52,10 +50,8 @@ def main(arguments=None):
     options = parser.parse_args(arguments)
 
     try:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise MeasurementError("SIGNOFF_DIR is not set")
-        rejection_db, amplitude = measure(Path(folder) / options.file, options.window_start)
+        folder = run_folder()
+        rejection_db, amplitude = measure(folder / options.file, options.window_start)
     except MeasurementError as error:
         print(f"ripple: {error}", file=sys.stderr)
         return 1

@@ -1,11 +1,9 @@
 import argparse
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from measure import MeasurementError
+from measure import MeasurementError, run_folder
 from measure.stepfit import MINIMUM_SAMPLES, fit_step
 from measure.waveform import falling_edges, read_columns, require, value_at
 
@@ -43,10 +41,8 @@ def main(arguments=None):
     options = parser.parse_args(arguments)
 
     try:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise MeasurementError("SIGNOFF_DIR is not set")
-        fit = measure(Path(folder) / options.file, options.amplitude, options.step_time, options.free_offset)
+        folder = run_folder()
+        fit = measure(folder / options.file, options.amplitude, options.step_time, options.free_offset)
     except MeasurementError as error:
         print(f"step: {error}", file=sys.stderr)
         return 1

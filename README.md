@@ -1,0 +1,110 @@
+# AALF
+
+AALF is a fully differential, second-order switched-capacitor Butterworth low-pass filter for the ECG
+channel of a wearable patch chip on IHP SG13G2. It sits between the instrumentation amplifier and the
+ADC. Its corner is 250 Hz in diagnostic range A and 62.5 Hz in monitor range B, set by a 128 kHz clock
+(divided by one or by four) and by capacitor ratios alone. The supply is 1.08 to 1.32 V on sg13_lv
+devices, from -20 to 85 C.
+
+```
+            +-----------+   +------------------+   +------------------+
+ vinp/vinn  | prefilter |vf | integrator 1     |v1 | integrator 2     |  voutp/voutn
+ ---------->| rhigh +   |-->| int1 array + OTA1|-->| int2 array + OTA2|----+------->
+            | cap_cmim  |   | + SC CMFB        |   | + SC CMFB        |    |
+            +-----------+   +------------------+   +------------------+    |
+                                   ^   ^-------- v2 feedback (Cfb) ---------+
+ clk 128k   +-----------+ clkf +---------+ p1 p1e p2 p2e (and complements)
+ ---------->| divider   |----->| phases  |------> every switch
+ range_sel->| (SV, ICG) |      +---------+
+ rst_n --+->+-----------+                      bias: constant-gm with start-up,
+         +--> kit inverters --> rst, rstb      vcmo = VDD/2, vcmi = VDD/4
+```
+
+## Design
+
+The core is a two-integrator loop in which integrator 1 delays and integrator 2 does not, so the loop
+holds exactly one clock of delay. The charge equations of the loop are exact at fc/fs = 1/512 in both
+ranges, because range B keeps one clock pulse in four. With Cin = Cfb = C2 = CQ = 1 unit and CA = 115,
+CB = 58 units of 200 fF, the exact corner is 250.5 Hz and the DC gain is Cin/Cfb, exactly 0 dB.
+
+What sets the design apart is how it moves charge. Every cap_cmim has both plates switched, so no plate
+parasitic enters a ratio. The plates on the OTA side are switched by NMOS devices on early phases that
+open 16 to 40 ns before the signal-side transmission gates, so the charge they inject does not depend on
+the signal. The input capacitors short their signal plates together in the transfer phase, so the input
+common mode is never integrated, while Cfb, C2 and CQ return their signal plates to vcmo. That common-mode
+charge holds each summing node at vcmi within 115 and 29 clocks, with no common-mode loop of its own. An
+analog reset from rst_n through kit inverters ties the summing nodes, OTA outputs and CMFB nodes to their
+references, which gives the capacitor-only loop a defined operating point. No switch is placed across CA
+or CB, because its leakage would be integrated.
+
+| block | file | function |
+|---|---|---|
+| aalf_prefilter | cells/aalf_prefilter.spice | rhigh legs and a differential cap_cmim, pole near 5 kHz |
+| aalf_ota | cells/aalf_ota.spice | folded cascode with PMOS input and gain-boosted NMOS cascodes, used twice |
+| aalf_cmfb | cells/aalf_cmfb.spice | switched-capacitor common-mode feedback and output reset, used twice |
+| aalf_int1_array | cells/aalf_int1_array.spice | Cin, Cfb, CA, their switches and the summing-node reset |
+| aalf_int2_array | cells/aalf_int2_array.spice | C2, CQ, CB, their switches and the summing-node reset |
+| aalf_phases | cells/aalf_phases.spice | non-overlapping two-phase generator with early phases |
+| aalf_bias | cells/aalf_bias.spice | constant-gm bias with start-up, vcmo and vcmi ladder |
+| aalf_core | cells/aalf_core.spice | the whole filter, included by the benches |
+| aalf_divider | rtl/aalf_divider.sv | glitch-free range divider on sg13g2_stdcell, run in ngspice through d_cosim |
+
+## Ports
+
+| port | direction | value |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V |
+| vinp, vinn | input | common mode VDD/2, 0.6 V peak-to-peak differential full scale |
+| voutp, voutn | output | common mode VDD/2, settled at the end of p1, load 1 pF per side |
+| clk | input | 128 kHz, standard-cell levels |
+| range_sel | input | 0 for range A, 1 for range B |
+| rst_n | input | active low, resets the divider and the integrators |
+
+RESULTS_TABLE
+
+## Use
+
+A fresh machine needs the IHP SG13G2 kit under PDK_ROOT, ngspice 45 with XSPICE, Icarus Verilog and
+`signoff`, which the machine image provides. Each of these commands installs the Python packages it needs
+and builds the divider first.
+
+```
+make sim RANGE=A                      # whole-filter step at typical, prints corner_hz and dc_gain_db
+make sim RANGE=B CORNER=ss TEMP=-20   # any range, corner (tt, ss, ff), TEMP from -20 to 85 and VDD
+make test                             # the measurement tests
+make signoff                          # signoff run, the project's sign-off
+```
+
+`signoff` is the tool that the project needs for sign-off. It runs every bench at the typical, slow and
+fast corners, with fixed-seed mismatch where a row asks for it, and judges each figure against the
+specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed is on the list of open items, signoff/pending, which CI prints. The configuration
+is signoff/aalf.toml. It includes signoff/aalf.limits.toml, an equal copy of the locked limits, which
+`signoff run` compares with the lock itself.
+
+## Benches
+
+Every transient bench starts from reset with clk low, through 1 kOhm source resistances and 5 ns edges,
+and loads the outputs with 1 pF. The step benches apply a 0.2 V differential step at reset release and
+record 400 filter clocks. The step measurement (measure/stepfit.py) is an output-error least-squares fit of
+the whole chain, a second-order section behind the prefilter pole, and reads the -3 dB point and DC gain of
+the fitted response on the unit circle.
+
+| bench | figures |
+|---|---|
+| step_a, step_b | corner_hz, dc_gain_db, summing-node common modes |
+| ripple | rejection_db: 20 mV 1 kHz on VDD, the same mismatch sample run with and without it |
+| offset | output_mv: integrator 1's error charge per clock, referred to the output |
+| noise | input_uvrms: labelled estimate from OTA .noise, prefilter .noise and kT/C |
+| current | idd_ua: mean VDD current in range A |
+| stability | differential and common-mode loop phase margins of both OTAs |
+| startup | settle_us of the bias from a 100 us ramp, and restart from a held zero state |
+| settle | each OTA's transfer settling to 0.01 % |
+| phases | non-overlap, early lead, edges and p1 width through the divider and kit buffer |
+
+RUN_TIME
+
+## Documents
+
+doc/design_review.rst holds the review of the plan, and doc/design_notes.rst every design failure met,
+with its cause and fix, and the tool facts learned.
