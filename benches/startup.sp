@@ -2,6 +2,8 @@ AALF bias start-up from a 100 us supply ramp and from the zero-current state on 
 
 .include $ROOT/cells/aalf_bias.spice
 .include $ROOT/cells/aalf_ota.spice
+.include $ROOT/cells/aalf_core.spice
+.include $ROOT/rtl/aalf_divider.spice
 
 * supply ramp
 * each bias has its own branch of the supply so that its current can be read alone
@@ -29,10 +31,29 @@ xotaload2 vdd 0 vcmi vcmi outp2 outn2 vbcm vbp vbpc vbnc vbn aalf_ota
 xotaload3 vdds 0 vcmis vcmis outp3 outn3 vbcms vbps vbpcs vbncs vbns aalf_ota
 xotaload4 vdds 0 vcmis vcmis outp4 outn4 vbcms vbps vbpcs vbncs vbns aalf_ota
 
+* whole filter on the steady supply, released from reset in a clock low phase at 41 us
+vfiltersupply vdds vddfilter 0
+vclk clksrc 0 pulse(0 {vdd} 3.90625u 5n 5n 3.90125u 7.8125u)
+rclk clksrc clk 1k
+vrstn rstsrc 0 pwl(0 0 41.015625u 0 41.020625u {vdd})
+rrstn rstsrc rst_n 1k
+vrange range_sel 0 0
+vcm cmsrc 0 {vdd/2}
+rinp cmsrc vinp 1k
+rinn cmsrc vinn 1k
+xfilter vddfilter 0 vinp vinn voutp voutn clk range_sel rst_n aalf_core
+cloadp voutp 0 1p
+cloadn voutn 0 1p
+
+* output common mode averaged over 20 us, which carries no dc current from the outputs
+rcmp voutp cmsense 10meg
+rcmn voutn cmsense 10meg
+ccm cmsense 0 4p
+
 .control
 set num_threads=1
-option method=gear
-save v(xbias.degen) v(xrestart.degen) v(xrestart.kick) i(vbiassupply) i(vrestartsupply)
+save v(xbias.degen) v(xrestart.degen) v(xrestart.kick) i(vbiassupply) i(vrestartsupply) v(cmsense) v(xfilter.vcmo)
+option method=gear reltol=1e-4 rshunt=1e13
 tran 0.2u 400u
 
 * reference current
@@ -51,6 +72,22 @@ let restarterror = abs(irestart - irestartfinal)/irestartfinal
 meas tran restart when restarterror=0.05 cross=last
 meas tran kickfinal avg v(xrestart.kick) from=380u to=400u
 
+* output common mode after reset release
+* reset holds it at vcmo, so it settles to its own final offset, here to within 10 % of that step or
+* 0.2 mV. A final offset under 0.25 mV counts as settled at release.
+let cmdev = v(cmsense) - v(xfilter.vcmo)
+meas tran cmfinal avg cmdev from=380u to=400u
+let cmband = abs(cmfinal)/10
+if cmband < 0.2m
+  let cmband = 0.2m
+end
+let cmerror = abs(cmdev - cmfinal) - cmband
+if abs(cmfinal) > 0.25m
+  meas tran cmsettle when cmerror=0 cross=last
+else
+  let cmsettle = 41.015625u
+end
+
 let settle_us = settle*1e6
 let idd_bias_ua = idd*1e6
 let restart_us = (restart - 20u)*1e6
@@ -63,6 +100,10 @@ echo "restart_us = $&restart_us"
 echo "restart_from_pct = $&restart_from_pct"
 echo "restart_ratio = $&restart_ratio"
 echo "kick_mv = $&kick_mv"
+let cm_settle_us = (cmsettle - 41.015625u)*1e6
+let cm_offset_mv = cmfinal*1e3
+echo "cm_settle_us = $&cm_settle_us"
+echo "cm_offset_mv = $&cm_offset_mv"
 .endc
 
 .end

@@ -15,12 +15,23 @@ Integrator arrays checked with ideal amplifiers
    the signs of the cross-coupled Cfb and C2 and the unit counts (CA = 115, CB = 58). This scratch deck is
    not part of the project, since it holds ideal elements.
 
-Whole-filter transient run time
-   The first transistor step run used gear integration at reltol 1e-4 and took 34 s for the first 100 us,
-   with points crowded into the 40 to 400 ns after each phase edge where the OTAs settle. Trapezoidal
-   integration at reltol 1e-3 was faster but stopped after 92 clocks with a too-small time step. Gear at
-   reltol 1e-3 is used for the long records. The offset bench keeps reltol 1e-4, because it resolves
-   drifts of microvolts.
+Whole-filter transient run time and aborted transients
+   The first transistor step run used gear integration at reltol 1e-4 and took 27 min for the 400 clocks
+   of range A at tt, with points crowded into the 40 to 400 ns after each phase edge where the OTAs
+   settle. Trapezoidal integration at reltol 1e-3 stopped with a too-small time step after 92 clocks.
+   Gear at reltol 1e-3 took 18 min at tt and gave the same corner (250.056 against 250.052 Hz) and DC
+   gain (-0.0724 dB), but in the first whole sign-off run it stopped with a too-small step in five runs
+   (step_a at ss_cold, step_b at ss_cold and tt, two ripple samples at ss_cold). In a saved record of one
+   of them the last points were the ramp of a phase generator's rhigh delay line through the threshold
+   of its long-channel sense inverter. A 1e13 ohm shunt on every node alone did not help, nor did
+   itl4 = 100. Gear at reltol 1e-4 with the shunts ran the failing ripple sample through, and is now used
+   by every whole-filter bench. The cost is the longer run time, recorded in the README.
+
+Aborted transients read as figures
+   An aborted ripple transient left a record that the ripple measurement read as 106 dB, and the step
+   deck printed summing-node errors of 0 mV from measurements past the end of an aborted record. Every
+   transient deck now checks that its record reaches the stop time, and otherwise writes no record and
+   prints no figure, so the row fails as not measured.
 
 Amplifiers and bias
 -------------------
@@ -70,6 +81,15 @@ Bias start-up from a steady supply
    state in under 1 us at every corner, but the reference also restarts without the start-up device from
    that held state (5.4 us at tt, 76 us at ss_cold), so the bench does not prove that the start-up is
    needed.
+
+Output common mode after reset release
+   The startup bench first judged the output common mode against vcmo within 2 mV. The common mode
+   settles to an offset of its own (-0.9 mV at tt, -1.2 mV at ss_cold, -4.7 mV at ff_hot, averaged over
+   20 us), and at ff_hot that offset exceeds the band, so the figure read the end of the record. The
+   bench now reads settling to the common mode's own final value. It still moves slowly through the
+   400 us record, about as the summing nodes are anchored (115 clocks), so cm_settle_us reads about
+   358 us at all three corners (startup bench, signoff sim, schematic). The figure is printed and has no
+   row, because the specification sets no limit on it.
 
 Phases and divider
 ------------------
