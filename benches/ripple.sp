@@ -9,8 +9,9 @@ AALF supply ripple rejection, range A
 .control
 set num_threads=1
 
-* same mismatch sample twice, with and without the ripple
-* the quiet run carries the same offset tail after reset, so the difference is the ripple alone
+* one run: the divider's d_cosim instance cannot be run a second time in the same session,
+* so the offset tail after release is fitted out by measure.ripple, not subtracted
+* 0.5 ms after release, then the 3 ms window
 tran 0.5u 3.52m
 let tend = time[length(time) - 1]
 if tend < 3.519m
@@ -18,26 +19,14 @@ if tend < 3.519m
 end
 linearize v(voutp) v(voutn)
 let vout = v(voutp) - v(voutn)
-set rippled = $curplot
-
-alterparam ripple=0
-reset
-tran 0.5u 3.52m
-let tend = time[length(time) - 1]
-if tend < 3.519m
-  set aborted = "$&tend"
-end
-linearize v(voutp) v(voutn)
-let vout_quiet = v(voutp) - v(voutn)
-let vout_ripple = {$rippled}.vout
 
 * an aborted transient must leave no record behind
 if $?aborted
-  echo "error: a transient stopped at $aborted s"
+  echo "error: the transient stopped at $aborted s"
 else
   set wr_singlescale
   set wr_vecnames
-  wrdata ripple.dat vout_ripple vout_quiet
+  wrdata ripple.dat vout
 end
 .endc
 .end

@@ -33,6 +33,14 @@ Aborted transients read as figures
    transient deck now checks that its record reaches the stop time, and otherwise writes no record and
    prints no figure, so the row fails as not measured.
 
+Ripple runs without ripple had no clock
+   The first ripple deck ran each sample twice, with and without the ripple, and took the difference.
+   The second run printed a rejection, but the divider had stopped: the Icarus process behind d_cosim
+   cannot be run a second time after reset ("This VVP simulation has already run and can not be
+   reused"), so the second run had no filter clock and its output was nonsense (ff_hot read 11 dB).
+   Fix: one run a sample, with the filter's own settling response after release fitted out beside the
+   1 kHz sine (Design review of the plan, case S1).
+
 Amplifiers and bias
 -------------------
 
@@ -130,6 +138,9 @@ Tool facts
   could feed.
 * signoff reads every project file that a deck includes into the deck and replaces ``$ROOT`` in all of
   them. It drops the include of the kit's standard cells and supplies the cells it needs itself.
+* A d_cosim instance running Icarus cannot run again after ``reset`` in the same ngspice session:
+  Icarus prints that the VVP simulation has already run, and the digital outputs stay at their start
+  values. A deck with d_cosim holds one transient.
 * ngspice lower-cases d_cosim's sim_args and does not expand environment variables in them. Under signoff
   the .vvp path is linked into the run folder as ``cosimN``, which avoids both. A hand run needs a
   ``$root`` link in its run folder.

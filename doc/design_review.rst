@@ -1,9 +1,8 @@
 Design review of the plan
 =========================
 
-The plan was reviewed before any circuit was drawn, by reading it against the specification and working
-concrete cases by hand and with short calculations of the difference equations. No circuit was simulated
-in the review. Each finding below was fixed in the plan before design work started. The last column names
+The plan was read against the specification before any circuit was drawn, and concrete cases were worked
+out from the difference equations of the loop. No circuit was simulated for this table. Each finding below was fixed in the plan before design work started. The last column names
 the test or run that covers it now, or says that it is not built yet.
 
 .. list-table::
@@ -60,8 +59,8 @@ the test or run that covers it now, or says that it is not built yet.
      - The phases bench through d_cosim. The divider's self-checking bench and Icarus reset test are
        not built yet and are listed in signoff/pending.
 
-A second reading of the plan against the specification found the case below. It was worked by hand and
-then fixed in the bench before the bench first ran.
+A second reading of the plan against the specification found the case below. Its first fix, a second
+run of each sample without ripple, could not run (see the design notes) and was replaced.
 
 .. list-table::
    :header-rows: 1
@@ -79,7 +78,12 @@ then fixed in the bench before the bench first ran.
        0.09 times the offset. A 2.2 mV offset would then read 40 dB with no ripple at all, and a tail in
        opposite phase could hide a real miss.
      - serious
-     - The ripple bench runs each mismatch sample twice in one deck, with and without the ripple, and
-       fits the 1 kHz sine to the difference of the two outputs.
-     - benches/ripple.sp, and tests/test_measure_ripple.py, where a decaying tail present in both runs
-       leaves the reading unmoved and the same tail without the quiet run shifts a 20 uV reading by 18 %.
+     - One run a sample, 0.5 ms after release and then the 3 ms window, as planned, so the CPU budget
+       is unchanged. The 1 kHz fit carries the filter's own settling response from release,
+       exp(-sigma t) (a cos(wd t) + b sin(wd t)) with sigma = wd = 2 pi 250 Hz / sqrt 2, beside the
+       sine, a constant and a slope, so the tail is fitted out rather than read as ripple.
+     - benches/ripple.sp, and tests/test_measure_ripple.py: with no ripple and a 2.2 mV tail the fit
+       reads under 2 uV (a constant and slope alone read about 34 uV); 150 uV of ripple under a 1 mV
+       tail of either sign reads 150 uV within 1 % and misses 46 dB; a corner 1 % off still reads
+       within 2 %. The ripple runs of 2026-12-24 (signoff sim, schematic, 2 samples a corner) read
+       66.8, 69.2 and 63.2 dB at worst at tt, ss_cold and ff_hot.

@@ -3,7 +3,7 @@ import sys
 
 import numpy as np
 
-from measure import MeasurementError, run_folder
+from measure import MeasurementError, report
 from measure.waveform import read_columns, require
 
 LOW_FREQUENCY = 100.0
@@ -51,18 +51,16 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.loop")
     parser.parse_args(arguments)
 
-    try:
-        folder = run_folder()
-        results = {name: measure(folder / file) for file, name in LOOPS.items()}
-    except MeasurementError as error:
-        print(f"loop: {error}", file=sys.stderr)
-        return 1
+    def compute(folder):
+        lines = []
+        for file, name in LOOPS.items():
+            margin_deg, unity_hz, gain_db = measure(folder / file)
+            lines += [f"{name}_pm_deg = {margin_deg:.2f}",
+                      f"{name}_ugf_mhz = {unity_hz / 1e6:.4f}",
+                      f"{name}_gain_db = {gain_db:.2f}"]
+        return lines
 
-    for name, (margin_deg, unity_hz, gain_db) in results.items():
-        print(f"{name}_pm_deg = {margin_deg:.2f}")
-        print(f"{name}_ugf_mhz = {unity_hz / 1e6:.4f}")
-        print(f"{name}_gain_db = {gain_db:.2f}")
-    return 0
+    return report("loop", compute)
 
 
 if __name__ == "__main__":

@@ -3,7 +3,7 @@ import math
 import os
 import sys
 
-from measure import MeasurementError, run_folder
+from measure import MeasurementError, report
 from measure.noise import band_noise, kt_over_c, root_sum_square
 from measure.waveform import read_columns, require
 
@@ -57,8 +57,7 @@ def main(arguments=None):
     parser.add_argument("--high", type=float, default=HIGH, help="band end in Hz")
     options = parser.parse_args(arguments)
 
-    try:
-        folder = run_folder()
+    def compute(folder):
         celsius = os.environ.get("SIGNOFF_TEMP")
         if celsius is None:
             raise MeasurementError("SIGNOFF_TEMP is not set")
@@ -68,16 +67,12 @@ def main(arguments=None):
             raise MeasurementError(f"SIGNOFF_TEMP is not a number: {celsius!r}") from None
         total, parts = estimate(folder / options.ota, folder / options.prefilter,
                                 temperature, options.low, options.high)
-    except MeasurementError as error:
-        print(f"noise_estimate: {error}", file=sys.stderr)
-        return 1
+        return (["note: input_uvrms is an estimate from OTA1 .noise times a noise gain of 2, kT/C of the "
+                 "sampled capacitors and the prefilter's rhigh .noise, not a simulation of the clocked filter",
+                 f"input_uvrms = {total * 1e6:.3f}"]
+                + [f"{name} = {value * 1e6:.3f}" for name, value in parts.items()])
 
-    print("note: input_uvrms is an estimate from OTA1 .noise times a noise gain of 2, kT/C of the sampled "
-          "capacitors and the prefilter's rhigh .noise, not a simulation of the clocked filter")
-    print(f"input_uvrms = {total * 1e6:.3f}")
-    for name, value in parts.items():
-        print(f"{name} = {value * 1e6:.3f}")
-    return 0
+    return report("noise_estimate", compute)
 
 
 if __name__ == "__main__":

@@ -3,7 +3,7 @@ import sys
 
 import numpy as np
 
-from measure import MeasurementError, run_folder
+from measure import MeasurementError, report
 from measure.waveform import falling_edges, read_columns, require, value_at
 
 SAMPLE_LEAD = 50e-9
@@ -40,16 +40,12 @@ def main(arguments=None):
     parser.add_argument("--file", default="offset.dat", help="wrdata file in $SIGNOFF_DIR with columns time v1 p1")
     options = parser.parse_args(arguments)
 
-    try:
-        folder = run_folder()
+    def compute(folder):
         offset, residual = measure(folder / options.file, options.ratio, options.skip)
-    except MeasurementError as error:
-        print(f"offset: {error}", file=sys.stderr)
-        return 1
+        return [f"output_mv = {offset * 1e3:.4f}",
+                f"drift_residual_uv = {residual * 1e6:.3f}"]
 
-    print(f"output_mv = {offset * 1e3:.4f}")
-    print(f"drift_residual_uv = {residual * 1e6:.3f}")
-    return 0
+    return report("offset", compute)
 
 
 if __name__ == "__main__":

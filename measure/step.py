@@ -3,7 +3,7 @@ import sys
 
 import numpy as np
 
-from measure import MeasurementError, run_folder
+from measure import MeasurementError, report
 from measure.stepfit import MINIMUM_SAMPLES, fit_step
 from measure.waveform import falling_edges, read_columns, require, value_at
 
@@ -40,18 +40,14 @@ def main(arguments=None):
                         help="fit an output offset that builds up with the filter from the step")
     options = parser.parse_args(arguments)
 
-    try:
-        folder = run_folder()
+    def compute(folder):
         fit = measure(folder / options.file, options.amplitude, options.step_time, options.free_offset)
-    except MeasurementError as error:
-        print(f"step: {error}", file=sys.stderr)
-        return 1
+        return [f"corner_hz = {fit.corner_hz:.4f}",
+                f"dc_gain_db = {fit.dc_gain_db:.5f}",
+                f"prefilter_hz = {fit.prefilter_hz:.1f}",
+                f"fit_residual_mv = {fit.residual_rms * 1e3:.5f}"]
 
-    print(f"corner_hz = {fit.corner_hz:.4f}")
-    print(f"dc_gain_db = {fit.dc_gain_db:.5f}")
-    print(f"prefilter_hz = {fit.prefilter_hz:.1f}")
-    print(f"fit_residual_mv = {fit.residual_rms * 1e3:.5f}")
-    return 0
+    return report("step", compute)
 
 
 if __name__ == "__main__":

@@ -6,86 +6,113 @@ import pytest
 from measure import MeasurementError
 from measure.ripple import fit_sine, main, measure, rejection
 
-START = 0.5e-3
+RELEASE = 17.578125e-6
+START = RELEASE + 0.5e-3
+CORNER = 250.0
 
 
-def record(amplitude=50e-6, phase=0.7, tail=True, seed=5):
-    # uneven solver steps and a clock-rate staircase common to both runs
+def record(amplitude=50e-6, phase=0.7, offset=2e-3, corner=CORNER, seed=5):
+    """Output after release: the offset settling with a Butterworth step, plus the ripple."""
     rng = np.random.default_rng(seed)
-    time = np.unique(np.concatenate([[0.0, 4e-3], rng.uniform(0.0, 4e-3, 20000)]))
-    common = 1e-3 + 20e-6 * np.sign(np.sin(2 * math.pi * 128e3 * time))
-    if tail:
-        common += 2e-3 * np.exp(-1111 * time)
-        common += 0.5e-3 * np.exp(-300 * time) * np.sin(2 * math.pi * 180 * time)
-    rippled = common + amplitude * np.sin(2 * math.pi * 1e3 * time + phase)
-    return time, rippled, common
+    time = np.unique(np.concatenate([[0.0, 3.52e-3], rng.uniform(0.0, 3.52e-3, 20000)]))
+    since = np.maximum(time - RELEASE, 0.0)
+    rate = 2 * math.pi * corner / math.sqrt(2)
+    vout = offset * (1 - np.exp(-rate * since) * (np.cos(rate * since) + np.sin(rate * since)))
+    # a clock-rate staircase of the sampled output
+    vout += 20e-6 * np.sign(np.sin(2 * math.pi * 128e3 * time))
+    vout += amplitude * np.sin(2 * math.pi * 1e3 * time + phase)
+    return time, vout
 
 
-def write(path, time, rippled, quiet):
-    rows = "".join(f" {t:.9e} {a:.9e} {b:.9e}\n" for t, a, b in zip(time, rippled, quiet))
-    path.write_text(" time vout_ripple vout_quiet\n" + rows)
+def write(path, time, vout):
+    path.write_text(" time vout\n" + "".join(f" {t:.9e} {v:.9e}\n" for t, v in zip(time, vout)))
 
 
 @pytest.mark.parametrize("phase", [0.0, 0.7, 2.5])
 def test_known_amplitude(phase):
-    rejection_db, amplitude = rejection(*record(phase=phase), START)
+    rejection_db, amplitude = rejection(*record(phase=phase), START, RELEASE, CORNER)
     assert amplitude == pytest.approx(50e-6, rel=0.01)
     assert rejection_db == pytest.approx(20 * math.log10(0.020 / 50e-6), abs=0.1)
 
 
 def test_double_amplitude_reads_six_decibels_less():
-    small, _ = rejection(*record(amplitude=50e-6), START)
-    large, _ = rejection(*record(amplitude=100e-6), START)
+    small, _ = rejection(*record(amplitude=50e-6), START, RELEASE, CORNER)
+    large, _ = rejection(*record(amplitude=100e-6), START, RELEASE, CORNER)
     assert small - large == pytest.approx(6.02, abs=0.1)
 
 
-def test_settling_tail_in_both_runs_does_not_move_the_result():
-    with_tail = rejection(*record(tail=True), START)[1]
-    without_tail = rejection(*record(tail=False), START)[1]
-    assert with_tail == pytest.approx(without_tail, rel=0.001)
+def test_settling_tail_is_taken_out():
+    with_tail = rejection(*record(offset=2.2e-3), START, RELEASE, CORNER)[1]
+    without_tail = rejection(*record(offset=0.0), START, RELEASE, CORNER)[1]
+    assert with_tail == pytest.approx(without_tail, rel=0.01)
 
 
-def test_settling_tail_would_read_as_ripple_without_the_quiet_run():
-    time, rippled, _ = record(amplitude=20e-6, tail=True)
-    alone = fit_sine(time, rippled, START)
-    assert abs(alone / 20e-6 - 1) > 0.1
-    time, rippled, _ = record(amplitude=20e-6, tail=False)
-    assert fit_sine(time, rippled, START) == pytest.approx(20e-6, rel=0.01)
+@pytest.mark.parametrize("offset", [-1e-3, 1e-3])
+def test_tail_neither_hides_nor_makes_ripple(offset):
+    # 150 uV of true ripple (42.5 dB) with a 1 mV tail of either sign must still miss 46 dB
+    rejection_db, amplitude = rejection(*record(amplitude=150e-6, offset=offset), START, RELEASE, CORNER)
+    assert amplitude == pytest.approx(150e-6, rel=0.01)
+    assert rejection_db < 46
+
+
+def test_bare_sine_fit_reads_the_tail_as_ripple():
+    # the case the tail terms are there for: no ripple, 2.2 mV offset; a constant and a
+    # slope alone leave about 34 uV, a third of what 46 dB allows
+    time, vout = record(amplitude=0.0, offset=2.2e-3)
+    assert fit_sine(time, vout, START) > 25e-6
+    assert fit_sine(time, vout, START, RELEASE, CORNER) < 2e-6
+
+
+@pytest.mark.parametrize("corner", [247.5, 252.5])
+def test_corner_one_percent_off_still_takes_the_tail_out(corner):
+    amplitude = rejection(*record(amplitude=50e-6, offset=2.2e-3, corner=corner), START, RELEASE, CORNER)[1]
+    assert amplitude == pytest.approx(50e-6, rel=0.02)
 
 
 @pytest.mark.parametrize("start", [-1e-4, 1.5e-3])
 def test_window_outside_record_raises(start):
     with pytest.raises(MeasurementError, match="does not fit"):
-        rejection(*record(), start)
+        rejection(*record(), start, 0.0 if start < 0 else RELEASE, CORNER)
 
 
-def test_identical_runs_raise():
-    time, _, quiet = record()
+def test_release_after_window_start_raises():
+    with pytest.raises(MeasurementError, match="release time before the window"):
+        rejection(*record(), START, START + 1e-6, CORNER)
+
+
+def test_no_ripple_at_all_raises():
+    time = np.linspace(0, 3.52e-3, 5000)
     with pytest.raises(MeasurementError, match="no ripple was applied"):
-        rejection(time, quiet, quiet, START)
+        rejection(time, np.full_like(time, 1e-3), START, RELEASE, CORNER)
 
 
 def test_file_round_trip(tmp_path):
     write(tmp_path / "ripple.dat", *record())
-    rejection_db, amplitude = measure(tmp_path / "ripple.dat", START)
+    rejection_db, amplitude = measure(tmp_path / "ripple.dat", START, RELEASE, CORNER)
     assert amplitude == pytest.approx(50e-6, rel=0.01)
 
 
-def test_file_without_quiet_column_raises(tmp_path):
-    time, rippled, _ = record()
-    (tmp_path / "ripple.dat").write_text(" time vout_ripple\n" + "".join(f"{t} {v}\n" for t, v in zip(time, rippled)))
-    with pytest.raises(MeasurementError, match="no column vout_quiet"):
-        measure(tmp_path / "ripple.dat", START)
+def test_file_without_vout_column_raises(tmp_path):
+    time, vout = record()
+    (tmp_path / "ripple.dat").write_text(" time voutp\n" + "".join(f"{t} {v}\n" for t, v in zip(time, vout)))
+    with pytest.raises(MeasurementError, match="no column vout"):
+        measure(tmp_path / "ripple.dat", START, RELEASE, CORNER)
+
+
+def test_missing_file_raises(tmp_path):
+    with pytest.raises(MeasurementError, match="missing file"):
+        measure(tmp_path / "ripple.dat", START, RELEASE, CORNER)
 
 
 def test_command(tmp_path, monkeypatch, capsys):
+    arguments = ["--window-start", str(START), "--release", str(RELEASE), "--corner-hz", "250"]
     write(tmp_path / "ripple.dat", *record(amplitude=100e-6))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert main(["--window-start", str(START)]) == 0
+    assert main(arguments) == 0
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(figures["rejection_db"]) == pytest.approx(46.02, abs=0.1)
     assert float(figures["ripple_uv"]) == pytest.approx(100.0, rel=0.01)
 
-    (tmp_path / "ripple.dat").write_text("time vout_ripple vout_quiet\n0 1\n")
-    assert main(["--window-start", str(START)]) == 1
-    assert "garbled line 2" in capsys.readouterr().err
+    (tmp_path / "ripple.dat").write_text("time vout\n0 1\n1e-3\n")
+    assert main(arguments) == 1
+    assert "garbled line 3" in capsys.readouterr().err

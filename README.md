@@ -93,7 +93,7 @@ the fitted response on the unit circle.
 | bench | figures |
 |---|---|
 | step_a, step_b | corner_hz, dc_gain_db, summing-node common modes |
-| ripple | rejection_db: 20 mV 1 kHz on VDD, the same mismatch sample run with and without it |
+| ripple | rejection_db: 20 mV 1 kHz on VDD over 3 ms after 0.5 ms of settling, one run a mismatch sample, the filter's own settling tail fitted out with the ripple |
 | offset | output_mv: integrator 1's error charge per clock, referred to the output |
 | noise | input_uvrms: labelled estimate from OTA .noise, prefilter .noise and kT/C |
 | current | idd_ua: mean VDD current in range A |
