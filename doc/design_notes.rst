@@ -163,3 +163,7 @@ Tool facts
 * An ``.ic`` on the reference nodes is no hold for a start-up test: released at t = 0 it kicks the
   reference through coupling. MOS bench switches released over 1 us serve.
 * Two ``signoff sim`` runs of the same bench at once are refused unless one is given ``--out``.
+* Eight whole-filter transients sharing the 8 cores each run about 35 % slower than one alone: a range A
+  step took 27 min alone and 36 to 38 min inside the CI sign-off run of commit f1251f5, so CI time is
+  planned from the shared figure.
+* ``signoff sim`` under ``taskset`` keeps its runs to the cores it was given, two at a time on two cores.

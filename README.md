@@ -20,6 +20,47 @@ devices, from -20 to 85 C.
          +--> kit inverters --> rst, rstb      vcmo = VDD/2, vcmi = VDD/4
 ```
 
+## Results
+
+Every figure below comes from one run: the CI sign-off run (`signoff run signoff/aalf.toml` in .ci/run)
+of commit f1251f5 on a clean clone, 2026-12-25, on the schematic (no layout is drawn or extracted yet,
+and the SystemVerilog model is not built). The corners are the specification's: tt at 1.2 V and 25 C,
+ss_cold (ss, 1.08 V, -20 C, worst-case resistors and capacitors) and ff_hot (ff, 1.32 V, 85 C, best
+case). Ripple gives the worse of its two mismatch samples, offset the sigma of 30 mismatch samples.
+
+| row | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|
+| range A corner (step fit) | 242.5 to 257.5 Hz | 250.08 | 249.62 | 250.25 | met |
+| range B corner (step fit) | 60.625 to 64.375 Hz | 62.604 | 62.598 | 62.589 | met |
+| range A DC gain | -0.2 to 0.2 dB | -0.072 | -0.106 | -0.045 | met |
+| range B DC gain | -0.2 to 0.2 dB | -0.026 | -0.034 | -0.021 | met |
+| supply ripple rejection, 20 mV at 1 kHz | at least 46 dB (stretch 60) | 66.8 | 69.2 | 63.2 | met, stretch too |
+| input noise, 0.5 to 250 Hz (estimate) | at most 60 uVrms | 45.9 | - | - | met, estimate |
+| supply current, range A | at most 36 uA | 21.6 | - | - | met |
+| output offset, sigma | at most 3 mV | 1.81 | - | - | met |
+| OTA1 / OTA2 differential phase margin | at least 60 deg | 83.6 / 86.0 | 85.2 / 86.8 | 81.3 / 84.8 | met |
+| CMFB1 / CMFB2 phase margin | at least 45 deg | 88.4 / 89.4 | 88.8 / 89.5 | 88.1 / 89.4 | met |
+| bias start-up from a 100 us ramp | at most 200 us | 84.4 | 86.8 | 83.0 | met |
+| alias (127.95 kHz tone against 50 Hz) | at least 20 dB | - | - | - | not measured: needs the model |
+| model against extracted transistors | within 1.5 % | - | - | - | not measured: no model, no layout |
+| divider bench, reset test, routing, slack | 0 errors, slack at least 0 | - | - | - | not measured: not built |
+
+Rows of the project's own, from the same run:
+
+| row | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| integrator 1 / 2 summing node against vcmi, range A | within 50 mV | 2.1 / -1.3 | 1.9 / -1.5 | 10.2 / -4.1 |
+| integrator 1 / 2 summing node against vcmi, range B | within 50 mV | 6.4 / -6.0 | 2.6 / -3.1 | 42.6 / -24.2 |
+| phase non-overlap | 20 to 150 ns | 55.3 | 81.4 | 33.7 |
+| early-phase lead | at least 10 ns | 26.1 | 40.1 | 16.1 |
+| slowest phase edge, 10 to 90 % | at most 20 ns | 1.80 | 2.95 | 1.36 |
+| OTA1 / OTA2 transfer settling to 0.01 % | at most 3.5 us | 0.33 / 0.46 | 0.48 / 0.66 | 0.22 / 0.30 |
+
+The same run applied the planted fault (tests/faults/, phase 1's early and main phases swapped in the
+phase generator) to a copy and saw the early-lead row fail at every corner (-40.7 to -16.4 ns), as it
+must. Its verdict was SIGNOFF OPEN:
+everything that failed is on signoff/pending.
+
 ## Design
 
 The core is a two-integrator loop in which integrator 1 delays and integrator 2 does not, so the loop
@@ -59,8 +100,6 @@ or CB, because its leakage would be integrated.
 | clk | input | 128 kHz, standard-cell levels |
 | range_sel | input | 0 for range A, 1 for range B |
 | rst_n | input | active low, resets the divider and the integrators |
-
-RESULTS_TABLE
 
 ## Use
 
@@ -102,7 +141,13 @@ the fitted response on the unit circle.
 | settle | each OTA's transfer settling to 0.01 % |
 | phases | non-overlap, early lead, edges and p1 width through the divider and kit buffer |
 
-RUN_TIME
+## Run time
+
+T, one 400-clock range A transient of the whole filter on one thread, took 27 min alone (step_a at tt,
+gear integration at reltol 1e-4) and 36 to 38 min for each step run inside the CI run above, where eight
+runs shared the 8 cores. That whole CI run took 72 min on 8 cores (4348 s from start to end; `signoff run`
+alone 4328 s). Both are over the plan's 5 and 30 minutes, and stand on signoff/pending as run_time. `make
+sim` takes about T.
 
 ## Documents
 
