@@ -32,10 +32,12 @@ xotaload3 vdds 0 vcmis vcmis outp3 outn3 vbcms vbps vbpcs vbncs vbns aalf_ota
 xotaload4 vdds 0 vcmis vcmis outp4 outn4 vbcms vbps vbpcs vbncs vbns aalf_ota
 
 * whole filter on the steady supply, released from reset in a clock low phase at 41 us
+.param trel=41.015625u
+.csparam release={trel}
 vfiltersupply vdds vddfilter 0
 vclk clksrc 0 pulse(0 {vdd} 3.90625u 5n 5n 3.90125u 7.8125u)
 rclk clksrc clk 1k
-vrstn rstsrc 0 pwl(0 0 41.015625u 0 41.020625u {vdd})
+vrstn rstsrc 0 pwl(0 0 {trel} 0 {trel+5n} {vdd})
 rrstn rstsrc rst_n 1k
 vrange range_sel 0 0
 vcm cmsrc 0 {vdd/2}
@@ -85,7 +87,7 @@ let cmerror = abs(cmdev - cmfinal) - cmband
 if abs(cmfinal) > 0.25m
   meas tran cmsettle when cmerror=0 cross=last
 else
-  let cmsettle = 41.015625u
+  let cmsettle = release
 end
 
 let settle_us = settle*1e6
@@ -100,7 +102,7 @@ echo "restart_us = $&restart_us"
 echo "restart_from_pct = $&restart_from_pct"
 echo "restart_ratio = $&restart_ratio"
 echo "kick_mv = $&kick_mv"
-let cm_settle_us = (cmsettle - 41.015625u)*1e6
+let cm_settle_us = (cmsettle - release)*1e6
 let cm_offset_mv = cmfinal*1e3
 echo "cm_settle_us = $&cm_settle_us"
 echo "cm_offset_mv = $&cm_offset_mv"

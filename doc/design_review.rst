@@ -2,8 +2,9 @@ Design review of the plan
 =========================
 
 The plan was read against the specification before any circuit was drawn, and concrete cases were worked
-out from the difference equations of the loop. No circuit was simulated for this table. Each finding below was fixed in the plan before design work started. The last column names
-the test or run that covers it now, or says that it is not built yet.
+out from the difference equations of the loop. No circuit was simulated for this table. Each finding
+below was fixed in the plan before design work started. The last column names the test or run that
+covers it now, or says that it is not built yet.
 
 .. list-table::
    :header-rows: 1
