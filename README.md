@@ -146,8 +146,10 @@ the fitted response on the unit circle.
 T, one 400-clock range A transient of the whole filter on one thread, took 27 min alone (step_a at tt,
 gear integration at reltol 1e-4) and 36 to 38 min for each step run inside the CI run above, where eight
 runs shared the 8 cores. That whole CI run took 72 min on 8 cores (4348 s from start to end; `signoff run`
-alone 4328 s). Both are over the plan's 5 and 30 minutes, and stand on signoff/pending as run_time. `make
-sim` takes about T.
+alone 4328 s). The CI run of commit 2f4f0f4 on a clean clone (2026-12-25, the same benches, every figure
+the same) took 98 min (`signoff run` alone 5859 s), with 43 to 48 min for each step run and 47 to 51 min for
+each ripple run; why the same work ran a third slower was not measured. Both are over the plan's 5 and 30
+minutes, and stand on signoff/pending as run_time. `make sim` takes about T.
 
 ## Documents
 
