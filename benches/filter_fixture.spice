@@ -13,13 +13,16 @@ vdd vdd 0 dc {vdd} sin({vdd} {ripple} 1k 0)
 * 128 khz bench clock, low at t = 0
 vclk clksrc 0 pulse(0 {vdd} {tclk/2} {tedge} {tedge} {tclk/2-tedge} {tclk})
 rclk clksrc clk {rsource}
+cclk clk 0 20f ; wire and pin estimate
 
 * reset held through the operating point, released in a clock low phase
 vrstn rstsrc 0 pwl(0 0 {trel} 0 {trel+tedge} {vdd})
 rrstn rstsrc rst_n {rsource}
+crstn rst_n 0 20f ; wire and pin estimate
 
 vrange rangesrc 0 {range_level}
 rrange rangesrc range_sel {rsource}
+crange range_sel 0 20f ; wire and pin estimate
 
 * differential step at reset release, from the instrumentation amplifier's output impedance
 vinp inpsrc 0 pwl(0 {vcm} {trel} {vcm} {trel+tedge} {vcm+amp/2})

@@ -5,13 +5,20 @@ import numpy as np
 
 from measure import MeasurementError, report
 from measure.stepfit import MINIMUM_SAMPLES, fit_step
-from measure.waveform import falling_edges, read_columns, require, value_at
+from measure.waveform import falling_edges, pulse_widths, read_columns, require, value_at
 
 SAMPLE_LEAD = 50e-9
 
 
+def read_record(path):
+    return require(read_columns(path), ["time", "vout", "p1"], path)
+
+
 def measure(path, amplitude, step_time, offset=False):
-    time, vout, phase = require(read_columns(path), ["time", "vout", "p1"], path)
+    return fit_record(*read_record(path), amplitude, step_time, offset, path)
+
+
+def fit_record(time, vout, phase, amplitude, step_time, offset, path):
     if not time[0] <= step_time < time[-1]:
         raise MeasurementError(f"step time {step_time:.6g} s lies outside the record of {path}")
 
@@ -31,6 +38,10 @@ def measure(path, amplitude, step_time, offset=False):
     return fit_step(samples, (edges[0] - step_time) / period, amplitude, 1.0 / period, offset=offset)
 
 
+def shortest_pulse(time, phase):
+    return float(pulse_widths(time, phase, 0.5 * phase.max()).min())
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.step")
     parser.add_argument("--amplitude", type=float, required=True, help="differential input step in V")
@@ -41,11 +52,14 @@ def main(arguments=None):
     options = parser.parse_args(arguments)
 
     def compute(folder):
-        fit = measure(folder / options.file, options.amplitude, options.step_time, options.free_offset)
+        path = folder / options.file
+        time, vout, phase = read_record(path)
+        fit = fit_record(time, vout, phase, options.amplitude, options.step_time, options.free_offset, path)
         return [f"corner_hz = {fit.corner_hz:.4f}",
                 f"dc_gain_db = {fit.dc_gain_db:.5f}",
                 f"prefilter_hz = {fit.prefilter_hz:.1f}",
-                f"fit_residual_mv = {fit.residual_rms * 1e3:.5f}"]
+                f"fit_residual_mv = {fit.residual_rms * 1e3:.5f}",
+                f"p1_width_min_us = {shortest_pulse(time, phase) * 1e6:.5f}"]
 
     return report("step", compute)
 

@@ -73,6 +73,23 @@ def falling_edges(time, value, threshold):
     return time[crossing] + fraction * (time[crossing + 1] - time[crossing])
 
 
+def rising_edges(time, value, threshold):
+    return falling_edges(time, -np.asarray(value, dtype=float), -threshold)
+
+
+def pulse_widths(time, value, threshold):
+    """Width of every whole pulse above threshold, from its rising to its falling crossing."""
+    rises = rising_edges(time, value, threshold)
+    falls = falling_edges(time, value, threshold)
+    if rises.size == 0:
+        raise MeasurementError("no rising edge in the record")
+    falls = falls[falls > rises[0]]
+    count = min(rises.size, falls.size)
+    if count == 0 or np.any(falls[:count] < rises[:count]) or np.any(rises[1:count] < falls[:count - 1]):
+        raise MeasurementError("rising and falling edges do not alternate")
+    return falls[:count] - rises[:count]
+
+
 def value_at(time, value, instants):
     time = np.asarray(time, dtype=float)
     instants = np.asarray(instants, dtype=float)

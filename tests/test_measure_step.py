@@ -8,13 +8,14 @@ import numpy as np
 import pytest
 
 from measure import MeasurementError
-from measure.step import main, measure
+from measure.step import main, measure, shortest_pulse
+from measure.waveform import read_columns
 
 AMPLITUDE = 0.2
 STEP_TIME = 20.3e-6
 
 
-def write_step(path, fs=128e3, prefilter_hz=5.1e3, clocks=420, skip=None, vdd=1.2):
+def write_step(path, fs=128e3, prefilter_hz=5.1e3, clocks=420, skip=None, vdd=1.2, late=None, lateness=46.5e-9):
     # p1 falls in the middle of each clock, and v2 moves 1 us later in p2 with a 20 ns ramp
     period = 1 / fs
     tau = 1 / (2 * math.pi * prefilter_hz)
@@ -23,7 +24,8 @@ def write_step(path, fs=128e3, prefilter_hz=5.1e3, clocks=420, skip=None, vdd=1.
     for k in range(clocks):
         start = k * period
         if k != skip:
-            knots += [(start + 50e-9, v2, 0.0), (start + 60e-9, v2, vdd),
+            delay = lateness if k == late else 0.0
+            knots += [(start + 50e-9 + delay, v2, 0.0), (start + 60e-9 + delay, v2, vdd),
                       (start + 3.85e-6, v2, vdd), (start + 3.86e-6, v2, 0.0)]
         edge = start + 3.855e-6
         sample = AMPLITUDE * (1 - math.exp(-(edge - STEP_TIME) / tau)) if edge > STEP_TIME else 0.0
@@ -73,7 +75,8 @@ def test_command_prints_figures(tmp_path):
         cwd=root, env={**os.environ, "SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
-    assert set(figures) == {"corner_hz", "dc_gain_db", "prefilter_hz", "fit_residual_mv"}
+    assert set(figures) == {"corner_hz", "dc_gain_db", "prefilter_hz", "fit_residual_mv", "p1_width_min_us"}
+    assert float(figures["p1_width_min_us"]) == pytest.approx(3.8, abs=1e-3)
     assert float(figures["corner_hz"]) == pytest.approx(250.21, rel=1e-3)
     assert float(figures["dc_gain_db"]) == pytest.approx(0.0, abs=0.01)
 
@@ -94,3 +97,27 @@ def test_command_fails_on_inverted_output(tmp_path, monkeypatch, capsys):
     captured = capsys.readouterr()
     assert "inverted" in captured.err
     assert captured.out == ""
+
+
+def p1_width(path):
+    columns = read_columns(path)
+    return shortest_pulse(columns["time"], columns["p1"])
+
+
+def test_p1_width_of_every_pulse(tmp_path):
+    write_step(tmp_path / "step.dat")
+    assert p1_width(tmp_path / "step.dat") == pytest.approx(3.8e-6, abs=1e-9)
+
+
+@pytest.mark.parametrize("late", [3, 300])
+def test_one_late_p1_rise_is_found_anywhere(tmp_path, late):
+    write_step(tmp_path / "step.dat", late=late)
+    assert p1_width(tmp_path / "step.dat") == pytest.approx(3.8e-6 - 46.5e-9, abs=1e-9)
+
+
+def test_a_shorter_and_a_less_short_pulse_in_either_order(tmp_path):
+    for first, second in ((5, 200), (200, 5)):
+        write_step(tmp_path / "step.dat", late=first, lateness=20e-9)
+        assert p1_width(tmp_path / "step.dat") == pytest.approx(3.78e-6, abs=1e-9)
+        write_step(tmp_path / "step.dat", late=second, lateness=40e-9)
+        assert p1_width(tmp_path / "step.dat") == pytest.approx(3.76e-6, abs=1e-9)

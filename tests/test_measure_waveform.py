@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from measure import MeasurementError
-from measure.waveform import falling_edges, read_columns, require, value_at
+from measure.waveform import falling_edges, pulse_widths, read_columns, require, value_at
 
 
 def test_reads_named_columns(tmp_path):
@@ -72,3 +72,15 @@ def test_value_at_interpolates_linearly():
 def test_value_outside_record_raises(instants):
     with pytest.raises(MeasurementError, match="outside"):
         value_at([0.0, 1.0, 3.0], [0.0, 1.0, 2.0], instants)
+
+
+def test_pulse_widths_of_unequal_pulses():
+    time = np.array([0, 1, 1.1, 3, 3.1, 4, 4.1, 7, 7.1, 8])
+    value = np.array([0, 0, 1, 1, 0, 0, 1, 1, 0, 0])
+    assert pulse_widths(time, value, 0.5) == pytest.approx([2.0, 3.0])
+    assert pulse_widths(time, -value + 1, 0.5)[0] == pytest.approx(1.0)
+
+
+def test_pulse_widths_without_a_pulse_raise():
+    with pytest.raises(MeasurementError, match="no rising edge"):
+        pulse_widths(np.array([0.0, 1.0, 2.0]), np.array([1.0, 1.0, 0.0]), 0.5)
