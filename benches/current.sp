@@ -2,12 +2,11 @@ AALF supply current, range A
 .param range_level=0 amp=0 ripple=0 trel=17.578125u
 .include $ROOT/benches/filter_fixture.spice
 
-* gear at reltol 1e-4 with 1e13 ohm shunts, as in the step benches
-.option method=gear reltol=1e-4 rshunt=1e13
 .save i(vdd)
 
 .control
 set num_threads=1
+set xtrtol=7
 tran 0.5u 260u
 
 * mean over 20 filter clocks once the bias and the common modes have settled

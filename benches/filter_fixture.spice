@@ -5,6 +5,10 @@
 .include $ROOT/rtl/aalf_divider.spice
 
 .param tclk=7.8125u tedge=5n rsource=1k
+
+* the 1e13 ohm shunts give the nodes that cold switches leave open a leakage path
+* the decks set xtrtol back to 7 after the xspice bridges have forced it to 1
+.option method=gear reltol=1e-3 rshunt=1e13
 .param vcm={vdd/2}
 
 * supply with an optional 1 khz ripple of the given peak amplitude

@@ -2,12 +2,11 @@ AALF supply ripple rejection, range A
 .param range_level=0 amp=0 ripple=20m trel=17.578125u
 .include $ROOT/benches/filter_fixture.spice
 
-* gear at reltol 1e-4 with 1e13 ohm shunts, as in the step benches
-.option method=gear reltol=1e-4 rshunt=1e13
 .save v(voutp) v(voutn)
 
 .control
 set num_threads=1
+set xtrtol=7
 
 * one run: the divider's d_cosim instance cannot be run a second time in the same session,
 * so the offset tail after release is fitted out by measure.ripple, not subtracted

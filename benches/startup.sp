@@ -54,7 +54,7 @@ ccm cmsense 0 4p
 
 .control
 set num_threads=1
-save v(xbias.degen) v(xrestart.degen) v(xrestart.kick) i(vbiassupply) i(vrestartsupply) v(cmsense) v(xfilter.vcmo)
+save v(xbias.degen) v(xrestart.degen) v(xrestart.kick) i(vbiassupply) i(vrestartsupply) v(cmsense) v(xfilter.vcmo) v(xfilter.vcmi) v(voutp) v(voutn) v(vdds)
 option method=gear reltol=1e-4 rshunt=1e13
 tran 0.2u 400u
 
@@ -75,7 +75,7 @@ meas tran restart when restarterror=0.05 cross=last
 meas tran kickfinal avg v(xrestart.kick) from=380u to=400u
 
 * output common mode after reset release
-* reset holds it at vcmo, so it settles to its own final offset, here to within 10 % of that step or
+* reset holds it near vdd/2, so it settles to its own final offset, here to within 10 % of that step or
 * 0.2 mV. A final offset under 0.25 mV counts as settled at release.
 let cmdev = v(cmsense) - v(xfilter.vcmo)
 meas tran cmfinal avg cmdev from=380u to=400u
@@ -89,6 +89,14 @@ if abs(cmfinal) > 0.25m
 else
   let cmsettle = release
 end
+
+* references and outputs in the last 10 us of reset
+let vcmo_error = v(xfilter.vcmo) - v(vdds)/2
+let vcmi_error = v(xfilter.vcmi) - v(vdds)/4
+let out_error = (v(voutp) + v(voutn))/2 - v(xfilter.vcmo)
+meas tran vcmo_reset avg vcmo_error from=31u to=41u
+meas tran vcmi_reset avg vcmi_error from=31u to=41u
+meas tran out_reset avg out_error from=31u to=41u
 
 let settle_us = settle*1e6
 let idd_bias_ua = idd*1e6
@@ -106,6 +114,12 @@ let cm_settle_us = (cmsettle - release)*1e6
 let cm_offset_mv = cmfinal*1e3
 echo "cm_settle_us = $&cm_settle_us"
 echo "cm_offset_mv = $&cm_offset_mv"
+let reset_vcmo_mv = vcmo_reset*1e3
+let reset_vcmi_mv = vcmi_reset*1e3
+let reset_out_mv = out_reset*1e3
+echo "reset_vcmo_mv = $&reset_vcmo_mv"
+echo "reset_vcmi_mv = $&reset_vcmi_mv"
+echo "reset_out_mv = $&reset_out_mv"
 .endc
 
 .end

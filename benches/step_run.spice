@@ -1,14 +1,15 @@
 * step record and summing-node check, shared by both ranges
 * the deck sets tstop, tmax and twin with .csparam
 
-* trapezoidal integration, and gear at reltol 1e-3, stopped with a too-small step while a phase
-* delay line ramped, so gear runs at reltol 1e-4. The 1e13 ohm shunts give the nodes that cold switches
-* leave open a leakage path.
-.option method=gear reltol=1e-4 rshunt=1e13
+* the summing nodes are also read over one range B clock from 0.1 ms after release, before their
+* anchor has pulled them in
+.csparam tearly={trel+0.1m} tearlyend={trel+0.1m+31.25u}
+
 .save v(voutp) v(voutn) v(xfilter.p1) v(xfilter.sum1p) v(xfilter.sum1n) v(xfilter.sum2p) v(xfilter.sum2n) v(xfilter.vcmi)
 
 .control
 set num_threads=1
+set xtrtol=7
 
 * tmax also caps the internal step, so keep it near a tenth of a clock period
 tran $&tmax $&tstop
@@ -30,9 +31,15 @@ else
   let sum2_cm = (v(xfilter.sum2p) + v(xfilter.sum2n))/2 - v(xfilter.vcmi)
   meas tran sum1_err avg sum1_cm from=$&tfrom to=$&tstop
   meas tran sum2_err avg sum2_cm from=$&tfrom to=$&tstop
+  meas tran sum1_early avg sum1_cm from=$&tearly to=$&tearlyend
+  meas tran sum2_early avg sum2_cm from=$&tearly to=$&tearlyend
   let sum1_mv = sum1_err*1000
   let sum2_mv = sum2_err*1000
+  let sum1_early_mv = sum1_early*1000
+  let sum2_early_mv = sum2_early*1000
   echo "sum1_cm_error_mv = $&sum1_mv"
   echo "sum2_cm_error_mv = $&sum2_mv"
+  echo "sum1_cm_early_mv = $&sum1_early_mv"
+  echo "sum2_cm_early_mv = $&sum2_early_mv"
 end
 .endc
