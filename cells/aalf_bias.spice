@@ -19,12 +19,14 @@ xkick refp kick vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u
 xclear kick refn vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * folding sink replica
+* diode-connected with no cascode, because a cascode here would need the sink's vgs to exceed vbnc by a
+* saturation voltage and a margin, which it lacks at 1.08 V, fast and hot. The higher drain voltage
+* scales every folding and tail current alike.
 xsrcn vbn refp vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xcasn vbn ncasc foldn vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xfoldn foldn vbn vss vss sg13_lv_nmos w=1u l=7u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xfoldn vbn vbn vss vss sg13_lv_nmos w=1u l=7u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * folding drain level and replica cascode gate
-* the reference current in seven degeneration units puts vbnc at 7/3 of the beta multiplier's
+* the reference current in nine degeneration units puts vbnc at 3 times the beta multiplier's
 * delta Vgs, proportional to kT/q like the folding sinks' saturation voltage
 xsrcnc ncasc refp vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xcasnc ncasc ncasc vbnc vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -34,30 +36,34 @@ xrnc3 nc2 nc3 vss rhigh w=0.5u l=30u
 xrnc4 nc3 nc4 vss rhigh w=0.5u l=30u
 xrnc5 nc4 nc5 vss rhigh w=0.5u l=30u
 xrnc6 nc5 nc6 vss rhigh w=0.5u l=30u
-xrnc7 nc6 vss vss rhigh w=0.5u l=30u
+xrnc7 nc6 nc7 vss rhigh w=0.5u l=30u
+xrnc8 nc7 nc8 vss rhigh w=0.5u l=30u
+xrnc9 nc8 vss vss rhigh w=0.5u l=30u
 
 * tail replica
 xsinkp vbp ncasc sinkp vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xsinkpf sinkp vbn vss vss sg13_lv_nmos w=1u l=7u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xtail vbp vbp vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xtail vbp vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * common-mode source replica, its gate is the nominal cmfb level
+* diode-connected for the same reason as the folding sink replica, at the top sources' current density
 xsinkcm vbcm ncasc sinkcm vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xsinkcmf sinkcm vbn vss vss sg13_lv_nmos w=1u l=7u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xcascm vbcm vbpc topcm vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xtopcm topcm vbcm vdd vdd sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xtopcm vbcm vbcm vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * pmos cascode gate
-xsinkpc vbpc ncasc sinkpc vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xsinkpcf sinkpc vbn vss vss sg13_lv_nmos w=1u l=7u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xcaspc vbpc vbpc pcmid vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* eight units above a replica of the pmos cascode at its current density put the top sources' drains
+* 50 mV above their saturation voltage at slow and cold, the tightest corner
+xsinkpcf vbpc vbn vss vss sg13_lv_nmos w=1u l=7u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcaspc vbpc vbpc pcmid vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xrpc1 vdd pc1 vss rhigh w=0.5u l=30u
 xrpc2 pc1 pc2 vss rhigh w=0.5u l=30u
 xrpc3 pc2 pc3 vss rhigh w=0.5u l=30u
 xrpc4 pc3 pc4 vss rhigh w=0.5u l=30u
 xrpc5 pc4 pc5 vss rhigh w=0.5u l=30u
 xrpc6 pc5 pc6 vss rhigh w=0.5u l=30u
-xrpc7 pc6 pcmid vss rhigh w=0.5u l=30u
+xrpc7 pc6 pc7 vss rhigh w=0.5u l=30u
+xrpc8 pc7 pcmid vss rhigh w=0.5u l=30u
 
 * common-mode ladder
 * sixteen equal segments so that the ratios do not depend on the sheet resistance

@@ -99,6 +99,52 @@ Output common mode after reset release
    358 us at all three corners (startup bench, signoff sim, schematic). The figure is printed and has no
    row, because the specification sets no limit on it.
 
+Top sources, folding sinks and bias replicas at the edge of triode
+   The saturation bench (signoff sim, schematic, 2026-12-25) read vds - vdss of 15 mV at tt on the top
+   PMOS, 25 mV on the folding NMOS and 31 mV on the boost input, -18 mV on the tail at ss_cold, and 5 mV
+   on the top PMOS and -84 mV on the folding-sink replica's cascode at ff_hot, 1.08 V. Causes: the
+   8u/4u top PMOS sat in moderate inversion with a vdss of 0.17 V against the 0.18 V that vbpc left it,
+   vbnc (seven degeneration units) was too low for the folding sinks, the boost input's vsg was too
+   close to the cascode's vgs, and the tail ran at W/L 8. Three replicas in the bias were cascoded diodes
+   (xcasn, xcascm, xsinkpc), where the cascode's vds is the sink's vgs less the level below it, which
+   cannot hold a saturation voltage and a margin at 1.08 V fast and hot. Fix: top PMOS 32u/2u in weak
+   inversion, where vdss stays near 4.3 kT/q and tracks the PTAT vbpc, with eight units in the vbpc
+   string and a replica cascode at the OTA's current density; vbnc from nine units; the boost input's
+   bulk at vdd; tail W/L 32; the three replicas diode-connected with no cascode. The smallest margin is
+   now 58 mV (ss_cold), 76 mV (tt) and 101 mV (ff_hot), and 84 mV at ff_hot, 1.08 V and 91 mV at ss,
+   1.32 V. Diode-connected devices are left out of the figure, because vds = vgs keeps them saturated
+   at any current while PSP's vdss exceeds vgs - vth in weak inversion.
+
+Output range at 1.08 V, fast and hot
+   The swing bench reads each side's excursion over which its own gain stays at 60 dB or more, half the
+   66 dB of the gain budget. The top PMOS's drain sits at a PTAT level set by the vbpc string, which
+   scales by about 1.8 from ss_cold to ff_hot at 1.08 V while the top PMOS's vdss scales by 1.55, so the
+   level that gives 50 mV of margin at ss_cold costs upward range when fast and hot. Wider pmos cascodes
+   (32u/1u) read less range (152 mV), because the edge is set by the cascode's gain and not its vdss.
+   2 um long cascodes gave 168 mV with a 1 um replica in the bias, but that replica left the top PMOS
+   with 38 mV at ss_cold. With the replica matched (4u/2u) the upward range at ff_hot, 1.08 V is
+   160 to 161 mV, short of the 165 mV that v1 needs, and the rows stand on signoff/pending. A vbpc level
+   that grows more slowly than kT/q, or gain-boosted pmos cascodes, would close it.
+
+Transient aborted with 32u/2u pmos cascodes
+   With 32u/2u pmos cascodes the CMFB transient of the stability, swing and saturation benches stopped
+   with a too-small time step at 1.4 ns at ff_hot, 1.08 V, on the vbpc string. The cause was not found.
+   16u/2u runs at every corner.
+
+Boost loops
+   The stability bench breaks each boost loop at its amplifier's output with the OTA's own zero-volt
+   source and a shunt current source, with the cascode as load and every other loop closed. The phase
+   margin is 72.6 deg at tt, 73.1 deg at ss_cold and 71.3 deg at ff_hot, with the crossing at 11.6 to
+   20.6 MHz, above the main loop's 4 to 9.5 MHz.
+
+Stability operating point from the clocked CMFB
+   The stability, swing and saturation benches share benches/ota_loads.spice. It runs the clocked CMFB
+   with bench phases for 20 clocks after reset and then holds each cmfb node through 1 TH at vbcm plus a
+   fixed offset. The output common mode moves about 3000 times as far as cmfb, more than the transient
+   resolves, so the offset is set by bisection until .op puts the outputs at the clocked common mode. It
+   lands 28 to 290 uV below the clocked average of cmfb. That difference was not examined; the summing
+   nodes' common mode, which floats in the transient and is held at vcmi in .op, is one candidate.
+
 Phases and divider
 ------------------
 
@@ -167,3 +213,12 @@ Tool facts
   step took 27 min alone and 36 to 38 min inside the CI sign-off run of commit f1251f5, so CI time is
   planned from the shared figure.
 * ``signoff sim`` under ``taskset`` keeps its runs to the cores it was given, two at a time on two cores.
+* ngspice takes a source's dc value for the operating point of a transient as well as for .op, so a
+  reset that exists only in a pulse or pwl is lost when dc is also given. The shared fixture gives its
+  phase and reset sources no dc value and sets one with alter after the transient.
+* An inductor with no voltage across it takes the current tolerance as its voltage tolerance in a
+  transient, and a 1 TH hold stopped the time step at the first clock edge. A 1e18 ohm resistor in series
+  during the transient, altered to 1 ohm afterwards, avoids it.
+* ``$&vector`` prints six significant digits, too few for an alter that trims a level to a microvolt.
+  ``alter v1 dc = vector`` takes the vector at full precision, and vectors kept in the const plot
+  survive the plots that each ``op`` makes.
