@@ -145,6 +145,13 @@ Stability operating point from the clocked CMFB
    lands 28 to 290 uV below the clocked average of cmfb. That difference was not examined; the summing
    nodes' common mode, which floats in the transient and is held at vcmi in .op, is one candidate.
 
+Output common mode after the headroom changes
+   With the top-source replica diode-connected, the startup bench reads the output common mode's
+   final offset as -3.03 mV at tt (it was -0.9 mV), and the swing bench's clocked CMFB transient reads
+   -6.3 mV at ff_hot, 1.08 V. The replica's vds is its vsg and not the top sources' 0.2 V, which moves
+   vbcm by a few mV. Settling and start-up are unchanged (startup bench, tt, 84.4 us). Noise rose from
+   45.9 to 47.0 uVrms at tt with the wider top sources (noise bench, signoff sim, schematic).
+
 Phases and divider
 ------------------
 
