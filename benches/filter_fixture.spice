@@ -36,6 +36,13 @@ rinn innsrc vinn {rsource}
 
 xfilter vdd 0 vinp vinn voutp voutn clk range_sel rst_n aalf_core
 
+* operating point hints, the phase lines as clk low leaves them and the references at their ratios
+* without them the operating point failed at ss_cold and fell back to a transient one, which started
+* vcmo 120 mV high and left the summing nodes 123 mV off vcmi 0.1 ms after release
+.nodeset v(xfilter.p1)=0 v(xfilter.p1e)=0 v(xfilter.p1b)={vdd} v(xfilter.p1eb)={vdd}
+.nodeset v(xfilter.p2)={vdd} v(xfilter.p2e)={vdd} v(xfilter.p2b)=0 v(xfilter.p2eb)=0 v(xfilter.clkf)=0
+.nodeset v(xfilter.vcmo)={vdd/2} v(xfilter.vcmi)={vdd/4}
+
 * adc sampling load
 cloadp voutp 0 1p
 cloadn voutn 0 1p

@@ -37,13 +37,18 @@ xotaload4 vdds 0 vcmis vcmis outp4 outn4 vbcms vbps vbpcs vbncs vbns aalf_ota
 vfiltersupply vdds vddfilter 0
 vclk clksrc 0 pulse(0 {vdd} 3.90625u 5n 5n 3.90125u 7.8125u)
 rclk clksrc clk 1k
+cclk clk 0 20f ; wire and pin estimate
 vrstn rstsrc 0 pwl(0 0 {trel} 0 {trel+5n} {vdd})
 rrstn rstsrc rst_n 1k
+crstn rst_n 0 20f ; wire and pin estimate
 vrange range_sel 0 0
 vcm cmsrc 0 {vdd/2}
 rinp cmsrc vinp 1k
 rinn cmsrc vinn 1k
 xfilter vddfilter 0 vinp vinn voutp voutn clk range_sel rst_n aalf_core
+.nodeset v(xfilter.p1)=0 v(xfilter.p1e)=0 v(xfilter.p1b)={vdd} v(xfilter.p1eb)={vdd}
+.nodeset v(xfilter.p2)={vdd} v(xfilter.p2e)={vdd} v(xfilter.p2b)=0 v(xfilter.p2eb)=0 v(xfilter.clkf)=0
+.nodeset v(xfilter.vcmo)={vdd/2} v(xfilter.vcmi)={vdd/4}
 cloadp voutp 0 1p
 cloadn voutn 0 1p
 
@@ -55,7 +60,8 @@ ccm cmsense 0 4p
 .control
 set num_threads=1
 save v(xbias.degen) v(xrestart.degen) v(xrestart.kick) i(vbiassupply) i(vrestartsupply) v(cmsense) v(xfilter.vcmo) v(xfilter.vcmi) v(voutp) v(voutn) v(vdds)
-option method=gear reltol=1e-4 rshunt=1e13
+option method=gear reltol=1e-3 rshunt=1e13
+set xtrtol=7
 tran 0.2u 400u
 
 * reference current

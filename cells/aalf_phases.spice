@@ -1,28 +1,46 @@
 .subckt aalf_phases clkf p1 p1b p1e p1eb p2 p2b p2e p2eb vdd vss
 
 * lead delay, clkf to d1
-* long channels in saturation ramp one unit cap at a nearly constant current
-* rhigh is not used here, because its model stalled the transient as a ramp crossed the threshold
-xm1_ramp_n ramp1 clkf vss vss sg13_lv_nmos w=0.3u l=7u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; 25 ns of lead at tt, 24 at ff_hot, 30 at ss_cold
-xm1_ramp_p ramp1 clkf vdd vdd sg13_lv_pmos w=0.5u l=2.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; the same on the other edge
-xc1 ramp1 vss cap_cmim w=11.5u l=11.5u
-xm1_sense_n snap1 ramp1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xm1_sense_p snap1 ramp1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xm1_b1_n snap1b snap1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xm1_b1_p snap1b snap1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xm1_b2_n d1 snap1b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xm1_b2_p d1 snap1b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* each stage is a weak inverter into a 150 fF unit, about 5 ns with 5 to 8 ns edges. Slower
+* ramps into a sense stage stalled the whole-filter transient at reltol 1e-3.
+xlead1_n lead1 clkf vss vss sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; 21 ns of lead at tt, 17 at ff_hot, 29 at ss_cold
+xlead1_p lead1 clkf vdd vdd sg13_lv_pmos w=0.8u l=1u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xlead1_c lead1 vss cap_cmim w=10u l=10u
+xlead2_n lead2 lead1 vss vss sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xlead2_p lead2 lead1 vdd vdd sg13_lv_pmos w=0.8u l=1u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xlead2_c lead2 vss cap_cmim w=10u l=10u
+xlead3_n lead3 lead2 vss vss sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xlead3_p lead3 lead2 vdd vdd sg13_lv_pmos w=0.8u l=1u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xlead3_c lead3 vss cap_cmim w=10u l=10u
+xlead4_n d1 lead3 vss vss sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xlead4_p d1 lead3 vdd vdd sg13_lv_pmos w=0.8u l=1u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xlead4_c d1 vss cap_cmim w=10u l=10u
 
 * non-overlap delay, d1 to d2
-xm2_ramp_n ramp2 d1 vss vss sg13_lv_nmos w=0.3u l=12.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; 45 ns of non-overlap at tt, 40 at ff_hot, 55 at ss_cold
-xm2_ramp_p ramp2 d1 vdd vdd sg13_lv_pmos w=0.5u l=4.4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xc2 ramp2 vss cap_cmim w=11.5u l=11.5u
-xm2_sense_n snap2 ramp2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xm2_sense_p snap2 ramp2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xm2_b1_n snap2b snap2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xm2_b1_p snap2b snap2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xm2_b2_n d2 snap2b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xm2_b2_p d2 snap2b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xgap1_n gap1 d1 vss vss sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; 46 ns of non-overlap at tt, 37 at ff_hot, 63 at ss_cold
+xgap1_p gap1 d1 vdd vdd sg13_lv_pmos w=0.8u l=1u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xgap1_c gap1 vss cap_cmim w=10u l=10u
+xgap2_n gap2 gap1 vss vss sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xgap2_p gap2 gap1 vdd vdd sg13_lv_pmos w=0.8u l=1u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xgap2_c gap2 vss cap_cmim w=10u l=10u
+xgap3_n gap3 gap2 vss vss sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xgap3_p gap3 gap2 vdd vdd sg13_lv_pmos w=0.8u l=1u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xgap3_c gap3 vss cap_cmim w=10u l=10u
+xgap4_n gap4 gap3 vss vss sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xgap4_p gap4 gap3 vdd vdd sg13_lv_pmos w=0.8u l=1u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xgap4_c gap4 vss cap_cmim w=10u l=10u
+xgap5_n gap5 gap4 vss vss sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xgap5_p gap5 gap4 vdd vdd sg13_lv_pmos w=0.8u l=1u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xgap5_c gap5 vss cap_cmim w=10u l=10u
+xgap6_n gap6 gap5 vss vss sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xgap6_p gap6 gap5 vdd vdd sg13_lv_pmos w=0.8u l=1u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xgap6_c gap6 vss cap_cmim w=10u l=10u
+xgap7_n gap7 gap6 vss vss sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xgap7_p gap7 gap6 vdd vdd sg13_lv_pmos w=0.8u l=1u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xgap7_c gap7 vss cap_cmim w=10u l=10u
+xgap8_n d2 gap7 vss vss sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xgap8_p d2 gap7 vdd vdd sg13_lv_pmos w=0.8u l=1u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xgap8_c d2 vss cap_cmim w=10u l=10u
 
 * phase 1 needs d2 high and phase 2 needs d2 low, so the two sets can never overlap
 * p1e = clkf and d2, p1 = d1 and d2

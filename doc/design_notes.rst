@@ -170,6 +170,54 @@ Phase bench measurement
    checked in a scratch deck on ideal lines with set gaps of 40 and 60 ns, leads of 15 and 25 ns, a 10 ns
    edge and a planted runt pulse, with the values swapped between the phases in both orders.
 
+Late clkf edges in the step runs
+   In every step run with the Icarus divider a few clkf rising edges came late (46.5 ns at clocks 3, 5,
+   8 and 10 after release in a 400-clock record, 25.2 ns at three edges of a 120 us record at tt).
+   Cause: nothing reactive loaded the bench clock, which reached only the divider's input bridge, so
+   the solver took one step from the start of the 5 ns clock edge to 50 ns after it and the bridge saw
+   the edge at the step's end. Fix: 20 fF of wire and pin load on clk, rst_n and range_sel in the
+   fixture. The same 120 us record then showed every clkf edge within 0.3 to 1.9 ns of clk's
+   mid-rail crossing (step_a, tt, signoff sim, schematic, 2026-12-25). The step measurement now prints
+   the shortest p1 pulse of the whole record, held by a row in each range.
+
+Ramp and sense delays stalled the whole-filter transient
+   The phase generator was redesigned as two delays in series (clkf to d1 for the early-phase lead, d1
+   to d2 for the non-overlap) and four static gates, p1e = clkf and d2, p1 = d1 and d2, p2e = not clkf
+   and not d2, p2 = not d1 and not d2, so the two phase sets cannot overlap whatever clkf does. Its
+   delays were first made by ramping one unit capacitor and sensing the ramp. Each variant ran the
+   phases bench alone, but the whole-filter step at gear, reltol 1e-3, xtrtol 7 stopped with a too-small
+   step within 0.1 to 0.5 ms, every time while a ramp crossed its sense stage (step_a records of 0.12 to
+   0.5 ms, signoff sim, schematic, 2026-12-25):
+
+   * rhigh into one unit, sensed by a six-transistor Schmitt trigger, with and without 24 fF on its
+     output: stopped at tt and ss_cold. With an ideal resistor in place of rhigh the phases bench ran
+     through at ss_cold.
+   * long-channel current sources (7 and 12.5 um) into one unit, sensed by a Schmitt trigger or a
+     plain inverter: stopped at tt, ss_cold and ff_hot, also at reltol 5e-4, 3e-4 and 2e-4, with
+     trapezoidal integration, with maxord 2, with gmin 1e-10, vntol 1e-5 or abstol 1e-9 to 1e-10, and
+     with ideal capacitors in place of the units. At reltol 1e-4 with xtrtol 7 it stopped at 0.45 ms.
+     Only reltol 1e-4 with xtrtol 1, the first cut's settings, ran 0.5 ms at ss_cold (170 s).
+   * short-channel inverters through rhigh or an ideal resistor: stopped at ss_cold.
+   * ideal pulses on the eight phase lines, and ideal pulses into the generator's own line drivers, ran
+     0.5 ms at ss_cold at reltol 1e-3 and xtrtol 7 in 24 s and 32 s. So the slow ramp inside the
+     generator, not the switch network or the drivers, is what stalls the solver.
+
+   Fix: each delay is a chain of weak inverters (0.3u/1u and 0.8u/1u), each into a 10 um unit, so every
+   stage sees an edge of a few ns and no slow ramp is left. Eight stages of 6 um units and four and eight
+   stages of 10 um units ran 0.5 ms at tt, ss_cold and ff_hot. Two and four stages of 16 um units,
+   with slower edges, stopped at ss_cold. The design uses four and eight stages of 10 um units.
+
+Reset fought the references
+   In reset the amplifier outputs were tied to vcmo while cmfb was forced to vbcm. At cmfb = vbcm an
+   amplifier pushes 44 nA a side into outputs held at vdd/2 at tt, 119 nA at ff_hot, 7.5 nA at ss_cold
+   and 76 nA at ff_hot and 1.08 V (a scratch .op bench, signoff sim, schematic, 2026-12-25), which the
+   0.5 MOhm ladder turned into 80 mV on vcmo at tt. Shorting the outputs to each other alone, which was
+   proposed next, leaves nothing to set their common mode, and the reviewed proposal found it 0.27 to
+   0.41 V above vcmo. Fix: each CMFB ties its outputs in reset to a divider of its own, two rhigh legs of
+   about 80 kOhm switched by rst, which draws about 15 uA in reset only. The startup bench at tt then
+   read vcmo 0.012 mV and vcmi 0.030 mV from vdd/2 and vdd/4 through reset, and the outputs 0.97 mV from
+   vcmo (signoff sim, schematic, 2026-12-25).
+
 Measurement
 -----------
 

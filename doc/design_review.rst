@@ -88,3 +88,151 @@ run of each sample without ripple, could not run (see the design notes) and was 
        tail of either sign reads 150 uV within 1 % and misses 46 dB; a corner 1 % off still reads
        within 2 %. The ripple runs of 2026-12-24 (signoff sim, schematic, 2 samples a corner) read
        66.8, 69.2 and 63.2 dB at worst at tt, ss_cold and ff_hot.
+
+Review of the first landing
+===========================
+
+The whole filter on transistors was read again after it had landed: its netlists and benches, the
+waveforms of a range A step at tt, the operating points of both amplifiers at every corner and at the
+fast-hot crossing at 1.08 V, 64-clock profiles of the step bench, and the README tried as a new user
+would. Each finding is fixed at its cause. The last column names the row, test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F0
+     - The whole-filter transient was slow and fragile. T was 27 min against 5, and CI took 72 to 98 min
+       of its 120. 81 % of the time points sat in the 150 ns after each clock edge, in the phase
+       generator's transitions, where every abort examined was a Newton failure.
+     - serious
+     - A new open-loop phase generator (cells/aalf_phases.spice) whose delays are chains of weak
+       inverters, each into a 150 fF unit, so no stage ever sees a slow ramp. The whole-filter benches
+       then run at gear, reltol 1e-3, with xtrtol restored to 7. See the design notes for the ramp
+       generators that were tried first and stalled.
+     - T and the CI time in the README; run_time stays on signoff/pending until both aims are met.
+   * - F0a
+     - 4 of 398 clkf rising edges came 46.5 ns late in the step runs, which shortened those p1 phases.
+     - moderate
+     - Cause: nothing reactive loaded the bench clock, so the solver stepped over the 5 ns clock edge in
+       one step and the divider's input bridge saw it only at the step's end. The fixture now loads clk,
+       rst_n and range_sel with 20 fF of wire and pin capacitance.
+     - Rows p1_width_a and p1_width_b: the shortest p1 pulse of every step record, every corner.
+   * - F1
+     - Reset fought the references. With the outputs tied to vcmo and cmfb forced to vbcm, about
+       0.17 uA flowed into the ladder, vcmo sat 80 mV high through reset, and the summing nodes sat
+       -37 mV from vcmi 0.1 ms after release.
+     - serious
+     - In reset each CMFB ties its outputs to a divider of its own (40 kOhm Thevenin, drawing current
+       in reset only), so no reset path reaches vcmo or vcmi.
+     - Rows reset_vcmo, reset_vcmi (within 5 mV through reset) and reset_outputs (within 20 mV of vcmo)
+       on the startup bench, and the summing-node rows 0.1 ms after release (summing_cm_*_early).
+   * - F2
+     - Reference kicks: vcmi moves 9 mV and vcmo 5 mV peak-to-peak every clock, back within 0.1 mV only
+       at the end of the phase.
+     - moderate
+     - Not changed. The kick charges of the two sides add to a common-mode charge that does not depend
+       on the differential signal, so only mismatch carries a fixed part of it to the differential
+       output, where it is offset.
+     - Not measured at ss_cold yet; listed on signoff/pending as reference_kicks.
+   * - F3
+     - At ff, 85 C and 1.08 V the amplifier output reached only +0.14 V per side, against the +-0.165 V
+       that v1 needs.
+     - serious
+     - Weak-inversion top sources, longer cascodes and diode replicas in the bias (design notes).
+       The upward range is now 160 mV there, still short of 165 mV.
+     - Rows swing_ota1 and swing_ota2 at 1.08 V, every corner; listed on signoff/pending until met.
+   * - F4
+     - Devices at the edge of triode: vds - vdsat of 2 to 34 mV on the top sources, boost inputs,
+       folding sinks and a bias replica over the corners.
+     - serious
+     - The same headroom changes. The smallest margin is now 58 mV (ss_cold).
+     - Rows saturation_margin and saturation_margin_supply (50 mV at every corner, at 1.08 and 1.32 V).
+   * - F5
+     - The noise estimate left out OTA2's 1/f noise and the amplifiers' broadband noise folded by
+       sampling.
+     - moderate
+     - Both terms added to the estimate.
+     - tests/test_measure_noise_estimate.py and the noise row.
+   * - F6
+     - The ripple fit had no column for the summing-node common-mode tail (115 clocks).
+     - moderate
+     - The column is added.
+     - tests/test_measure_ripple.py and the ripple rows.
+   * - F7
+     - The offset row took integrator 1 alone without saying why that suffices, and had no numerical
+       floor.
+     - moderate
+     - The row says why (at DC the charge balance of integrator 1 fixes v2, so integrator 2's error
+       charge lands on v1), and the bench adds a run without mismatch.
+     - The offset row and its floor figure.
+   * - F8
+     - The stability bench took its DC point from a behavioural source standing in for the
+       switched-capacitor CMFB.
+     - moderate
+     - The DC levels now come from a transient of the clocked CMFB, held at the levels it reached.
+     - The stability rows (benches/ota_loads.spice).
+   * - F9
+     - The start-up device was not shown to be needed.
+     - moderate
+     - See the design notes on the bias start-up.
+     - The startup bench.
+   * - F10
+     - Binary junk in a record gave a traceback, TEMP=abc read as out of range, CORNER=ss was not
+       explained, and make help was missing.
+     - moderate
+     - Clear errors, the README's Use section and make help.
+     - tests of measure/ and the Makefile.
+   * - F11
+     - The gain-boost loops' stability was not shown.
+     - serious
+     - Each boost loop is broken at the boost amplifier's output with its cascode load.
+     - Rows boost1_stability and boost2_stability (45 degrees), every corner.
+
+The phase generator and the reset change are changes of the architecture, so before either was
+designed a reviewer who had no part in them worked concrete cases through the proposal, with hand
+calculations and short scratch simulations of single stages and of one amplifier in reset.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The proposed Schmitt sense stage is itself a Newton hazard: one rhigh delay stage into a
+       six-transistor Schmitt trigger stopped with a too-small step at ss_cold, gear, reltol 1e-3, as
+       its ramp crossed the threshold.
+     - serious
+     - No ramp is sensed at all. Each delay is a chain of weak inverters with 5 to 8 ns edges.
+     - The step, ripple and startup runs at every corner, which must not stop early.
+   * - P2
+     - The 2.5 min figure of the pulse stand-in left out the generator's own devices, so T would be at
+       least 3.6 min even with no added time points.
+     - minor
+     - Measured, not designed away: T is recorded from the CI run.
+     - run_time on signoff/pending.
+   * - Q1
+     - With the outputs only shorted to each other in reset and cmfb at vbcm, nothing sets the output
+       common mode, which then sits 0.27 to 0.41 V above vcmo at the four corners checked.
+     - serious
+     - A divider of each CMFB's own holds the outputs near vdd/2 in reset.
+     - Row reset_outputs.
+   * - Q2
+     - Released from that level, the summing nodes would be pulled about 0.39 V below vcmi through CA,
+       and the end-of-record summing rows would no longer see it.
+     - serious
+     - The same fix, and rows on the summing-node common mode 0.1 ms after release.
+     - Rows summing_cm_1a_early to summing_cm_2b_early.
+
+Checked and found sound at that review: no late, shortened or runt clkf pulse can make the two phase
+sets overlap, because every line of phase 1 needs d2 high and every line of phase 2 needs d2 low, and a
+46.5 ns late clkf edge shortens only p1.
