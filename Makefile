@@ -13,7 +13,7 @@ corner_name_tt := tt
 corner_name_ss := ss_cold
 corner_name_ff := ff_hot
 
-.PHONY: all setup rtl sim test signoff mc layout model clean
+.PHONY: all setup rtl sim test signoff mc crossings layout model clean
 
 all: rtl test
 
@@ -47,7 +47,17 @@ test: setup rtl
 signoff: setup rtl
 	signoff run $(CONFIG)
 
-mc layout model:
+# fixed-seed mismatch beyond the sign-off run, for example make mc RANGE=B; writes mc/results_a.md or _b.md
+mc: setup rtl
+	@if [[ ! " $(RANGES) " =~ " $(RANGE) " ]]; then \
+	  echo "error: RANGE=$(RANGE) is unknown; allowed: $(RANGES)" >&2; exit 2; fi
+	bash mc/run.sh $(RANGE)
+
+# each block's shortest bench at the crossings of the specification's ranges; writes crossings/results.md
+crossings: setup rtl
+	bash crossings/run.sh
+
+layout model:
 	@echo "error: make $@ is not built yet (listed in signoff/pending)" >&2; exit 1
 
 clean:

@@ -1,5 +1,5 @@
 AALF supply current, range A
-.param range_level=0 amp=0 ripple=0 trel=17.578125u
+.param range_level=0 amp=0 ripple=0 trel=17.578125u settle=0
 .include $ROOT/benches/filter_fixture.spice
 
 .save i(vdd)

@@ -1,5 +1,5 @@
 * supply, clock, reset and input around the whole filter
-* the deck sets range_level, amp, ripple and trel before including this
+* the deck sets range_level, amp, ripple, trel and settle before including this
 
 .include $ROOT/cells/aalf_core.spice
 .include $ROOT/rtl/aalf_divider.spice
@@ -28,9 +28,9 @@ vrange rangesrc 0 {range_level}
 rrange rangesrc range_sel {rsource}
 crange range_sel 0 20f ; wire and pin estimate
 
-* differential step at reset release, from the instrumentation amplifier's output impedance
-vinp inpsrc 0 pwl(0 {vcm} {trel} {vcm} {trel+tedge} {vcm+amp/2})
-vinn innsrc 0 pwl(0 {vcm} {trel} {vcm} {trel+tedge} {vcm-amp/2})
+* differential step settle after reset release, from the instrumentation amplifier's output impedance
+vinp inpsrc 0 pwl(0 {vcm} {trel+settle} {vcm} {trel+settle+tedge} {vcm+amp/2})
+vinn innsrc 0 pwl(0 {vcm} {trel+settle} {vcm} {trel+settle+tedge} {vcm-amp/2})
 rinp inpsrc vinp {rsource}
 rinn innsrc vinn {rsource}
 

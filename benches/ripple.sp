@@ -1,5 +1,5 @@
 AALF supply ripple rejection, range A
-.param range_level=0 amp=0 ripple=20m trel=17.578125u
+.param range_level=0 amp=0 ripple=20m trel=17.578125u settle=0
 .include $ROOT/benches/filter_fixture.spice
 
 .save v(voutp) v(voutn)

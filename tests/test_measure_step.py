@@ -121,3 +121,15 @@ def test_a_shorter_and_a_less_short_pulse_in_either_order(tmp_path):
         assert p1_width(tmp_path / "step.dat") == pytest.approx(3.78e-6, abs=1e-9)
         write_step(tmp_path / "step.dat", late=second, lateness=40e-9)
         assert p1_width(tmp_path / "step.dat") == pytest.approx(3.76e-6, abs=1e-9)
+
+
+def test_a_settled_constant_offset_does_not_read_as_gain(tmp_path):
+    write_step(tmp_path / "step.dat")
+    path = tmp_path / "step.dat"
+    lines = path.read_text().splitlines()
+    shifted = [lines[0]] + [" ".join([t, f"{float(v) + 0.004:.9e}", p]) for t, v, p in
+                            (line.split() for line in lines[1:])]
+    path.write_text("\n".join(shifted) + "\n")
+    fit = measure(path, AMPLITUDE, STEP_TIME)
+    assert fit.dc_gain_db == pytest.approx(0.0, abs=0.01)
+    assert fit.corner_hz == pytest.approx(250.21, rel=1e-3)
