@@ -129,6 +129,17 @@ Step fit with a free offset
    record reads as gain (10 mV on a 0.2 V step reads as +0.42 dB), so the step rows are not run with
    mismatch.
 
+Ripple fit without the common-mode tails
+   The ripple fit carried the filter's own settling after release but not the summing nodes' common-mode
+   tails, exp(-t/tau) with tau = CA/Cfb = 115 clocks (integrator 1) and CB/(C2 + CQ) = 29 clocks
+   (integrator 2). Mismatch converts part of each to the differential output. On a synthetic record the
+   other columns took most of such a tail, and 1 mV of it at release still read 1.8 uV (115 clocks) or
+   2.4 uV (29 clocks) of 1 kHz ripple, against 100 uV at 46 dB and 10 uV at 60 dB. Fix: one column for
+   each tail, its time constant given to the measurement as the clock period and the capacitor ratio.
+   Such a tail alone now reads at the record's own floor, and 150 uV of ripple under a 3 mV tail of either
+   sign reads within 1 %. The fit's constant, the output's DC level with every tail gone, is printed as
+   output_dc_mv.
+
 Tool facts
 ----------
 
