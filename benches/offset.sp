@@ -1,6 +1,9 @@
 AALF output offset from the error charge of integrator 1
 * integrator 1 runs open loop with its input and v2 held at the common mode. Its output then moves by
 * the same error charge every clock, and the closed loop would cancel that only with v2 = error / cfb.
+* Integrator 1 alone sets the output offset, because at DC its charge balance fixes v2. Integrator 2's
+* error charge is balanced by v1 instead (v1 = v2 - error / c2), and reaches the output only through
+* OTA1's finite gain. Its error charge per clock is read here too, from w2 against v1.
 .include $ROOT/rtl/aalf_divider.spice
 
 .param tclk=7.8125u tedge=5n rsource=1k trel=17.578125u
@@ -40,7 +43,7 @@ xcm2 vdd 0 w2p w2n vcmo vbcm cmfb2 p1 p1b p2 p2b rst rstb aalf_cmfb
 
 * gear at reltol 1e-4 with 1e13 ohm shunts, as in the step benches
 .option method=gear reltol=1e-4 rshunt=1e13
-.save v(v1p) v(v1n) v(p1)
+.save v(v1p) v(v1n) v(w2p) v(w2n) v(p1)
 
 .control
 set num_threads=1
@@ -52,10 +55,11 @@ if tend < 219u
   echo "error: the transient stopped at $&tend s"
 else
   let v1 = v(v1p) - v(v1n)
+  let w2 = v(w2p) - v(w2n)
   let p1 = v(p1)
   set wr_singlescale
   set wr_vecnames
-  wrdata offset.dat v1 p1
+  wrdata offset.dat v1 w2 p1
 end
 .endc
 .end
