@@ -13,7 +13,7 @@ corner_name_tt := tt
 corner_name_ss := ss_cold
 corner_name_ff := ff_hot
 
-.PHONY: all setup rtl sim test signoff mc layout model clean
+.PHONY: all help check-variables setup rtl sim test signoff mc layout model clean
 
 all: rtl test
 
@@ -28,16 +28,46 @@ rtl: build/rtl/aalf_divider.vvp
 build/rtl/aalf_divider.vvp: rtl/aalf_divider.sv rtl/aalf_divider_cosim.sv rtl/build.sh
 	bash rtl/build.sh
 
-# whole filter step at one corner, for example make sim RANGE=B CORNER=ss TEMP=-20
-sim: setup rtl
+help:
+	@echo "targets:"
+	@echo "  make sim       whole-filter step on transistors, prints corner_hz and dc_gain_db (about 30 min)"
+	@echo "  make test      the measurement tests"
+	@echo "  make signoff   signoff run, the project's sign-off"
+	@echo "  make rtl       builds the divider for d_cosim"
+	@echo "  make clean     removes build/"
+	@echo "  make mc, make layout, make model   not built yet"
+	@echo "variables of make sim:"
+	@echo "  RANGE=A|B      filter range (default A)"
+	@echo "  CORNER=tt|ss|ff   tt is 1.2 V and 25 C; ss runs ss_cold (1.08 V, -20 C, worst-case rhigh and cap_cmim);"
+	@echo "                 ff runs ff_hot (1.32 V, 85 C, best-case rhigh and cap_cmim) (default tt)"
+	@echo "  TEMP=C         temperature from -20 to 85, in place of the corner's own"
+	@echo "  VDD=V          supply from 1.08 to 1.32, in place of the corner's own"
+
+# the variables are checked before anything is installed or built
+check-variables:
 	@if [[ ! " $(RANGES) " =~ " $(RANGE) " ]]; then \
 	  echo "error: RANGE=$(RANGE) is unknown; allowed: $(RANGES)" >&2; exit 2; fi
 	@if [[ ! " $(CORNERS) " =~ " $(CORNER) " ]]; then \
 	  echo "error: CORNER=$(CORNER) is unknown; allowed: $(CORNERS)" >&2; exit 2; fi
-	@if [[ -n "$(TEMP)" ]] && ! $(PYTHON) -c 'import sys; t = float(sys.argv[1]); sys.exit(not -20 <= t <= 85)' "$(TEMP)" 2>/dev/null; then \
-	  echo "error: TEMP=$(TEMP) is outside the allowed range -20 to 85 C" >&2; exit 2; fi
-	@if [[ -n "$(VDD)" ]] && ! $(PYTHON) -c 'import sys; v = float(sys.argv[1]); sys.exit(not 1.08 <= v <= 1.32)' "$(VDD)" 2>/dev/null; then \
-	  echo "error: VDD=$(VDD) is outside the allowed range 1.08 to 1.32 V" >&2; exit 2; fi
+	@$(PYTHON) -c "$$CHECK_NUMBER" TEMP "$(TEMP)" -20 85 C
+	@$(PYTHON) -c "$$CHECK_NUMBER" VDD "$(VDD)" 1.08 1.32 V
+
+define CHECK_NUMBER
+import math, sys
+name, text, low, high, unit = sys.argv[1:]
+try:
+    value = float(text) if text else 0.5 * (float(low) + float(high))
+except ValueError:
+    value = math.nan
+if not math.isfinite(value):
+    sys.exit(f"error: {name}={text} is not a number")
+if not float(low) <= value <= float(high):
+    sys.exit(f"error: {name}={text} is outside the allowed range {low} to {high} {unit}")
+endef
+export CHECK_NUMBER
+
+# whole filter step at one corner, for example make sim RANGE=B CORNER=ss TEMP=-20
+sim: check-variables setup rtl
 	signoff sim $(CONFIG) step_$(shell echo $(RANGE) | tr AB ab) --corner $(corner_name_$(CORNER)) \
 	  $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDD),--at vdd=$(VDD))
 

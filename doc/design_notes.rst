@@ -140,6 +140,16 @@ Ripple fit without the common-mode tails
    sign reads within 1 %. The fit's constant, the output's DC level with every tail gone, is printed as
    output_dc_mv.
 
+Binary records and make variables
+   A record holding binary bytes stopped every measurement with a Python traceback, because the reader
+   decoded it as text before any check. The reader now takes the bytes, rejects NUL bytes and anything
+   that is not ASCII as binary data, and every command turns an error it did not foresee into one line on
+   stderr with exit code 1 and no figure. A test feeds a missing, empty, binary, non-ASCII, garbled,
+   ragged and headerless record to each command. ``make sim TEMP=abc`` said that abc was outside the
+   range, because one Python call both parsed and compared, with its error hidden. The variables are now
+   checked in a target of their own before anything is installed or built, with "not a number" and "outside
+   the allowed range" told apart (NaN counts as not a number).
+
 Tool facts
 ----------
 

@@ -9,16 +9,28 @@ def read_columns(path):
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"missing file: {path}")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    try:
+        raw = path.read_bytes()
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error.strerror}") from None
+
+    # wrdata writes plain ASCII, so anything else is a damaged or foreign file
+    if b"\0" in raw:
+        raise MeasurementError(f"binary data in {path}: not a wrdata table")
+    try:
+        text = raw.decode("ascii")
+    except UnicodeDecodeError as error:
+        raise MeasurementError(f"binary data in {path} at byte {error.start}: not a wrdata table") from None
+    lines = [line.split() for line in text.splitlines() if line.strip()]
     if not lines:
         raise MeasurementError(f"empty file: {path}")
 
     # header
     names = lines[0]
-    if len(set(names)) != len(names):
-        raise MeasurementError(f"repeated column name in {path}: {' '.join(names)}")
     if is_number(names[0]):
         raise MeasurementError(f"no column names in {path}: write it with wr_vecnames set")
+    if len(set(names)) != len(names):
+        raise MeasurementError(f"repeated column name in {path}: {' '.join(names)}")
     if len(lines) < 2:
         raise MeasurementError(f"no data rows in {path}")
 

@@ -105,14 +105,28 @@ or CB, because its leakage would be integrated.
 
 A fresh machine needs the IHP SG13G2 kit under PDK_ROOT, ngspice 45 with XSPICE, Icarus Verilog and
 `signoff`, which the machine image provides. Each of these commands installs the Python packages it needs
-and builds the divider first.
+and builds the divider first. `make help` lists the targets and variables.
 
 ```
 make sim RANGE=A                      # whole-filter step at typical, prints corner_hz and dc_gain_db
 make sim RANGE=B CORNER=ss TEMP=-20   # any range, corner (tt, ss, ff), TEMP from -20 to 85 and VDD
 make test                             # the measurement tests
 make signoff                          # signoff run, the project's sign-off
+make help                             # targets and variables
 ```
+
+CORNER names a whole corner of the specification, not only the transistors:
+
+| CORNER | runs | transistors | supply | temperature | rhigh and cap_cmim |
+|---|---|---|---|---|---|
+| tt | tt | typical | 1.2 V | 25 C | typical |
+| ss | ss_cold | slow | 1.08 V | -20 C | worst case (wcs) |
+| ff | ff_hot | fast | 1.32 V | 85 C | best case (bcs) |
+
+TEMP and VDD replace the corner's own temperature and supply, so slow transistors at another supply or
+temperature are `make sim CORNER=ss VDD=1.2` or `make sim CORNER=ss TEMP=85`, with wcs passives still.
+Each variable is checked before anything is built, and a value that is not a number or lies outside the
+specification's range stops make with a one-line error. `make sim` takes about T (see Run time).
 
 `signoff` is the tool that the project needs for sign-off. It runs every bench at the typical, slow and
 fast corners, with fixed-seed mismatch where a row asks for it, and judges each figure against the
