@@ -99,6 +99,24 @@ Output common mode after reset release
    358 us at all three corners (startup bench, signoff sim, schematic). The figure is printed and has no
    row, because the specification sets no limit on it.
 
+Noise estimate without OTA2 and without folded noise
+   The noise estimate took OTA1's in-band noise times a noise gain of 2, kT/C and the prefilter, and left
+   out OTA2 and the broadband noise that sampling folds into the band. The loop's charge equations give
+   the input noise as cin vin = (cin + cfb) e1 + ca (1 - 1/z) (e1 + e2) + (ca/c2) (1 - 1/z) ((cb + cq) z -
+   cb) h2, with e1 and e2 each OTA's summing-node noise in its transfer phase and h2 OTA2's in its hold
+   phase, when cfb samples the output. OTA2's slow noise is the same in both of its phases and reaches the
+   input through about 2 pi f ca/(fs cin) (1.41 at 250 Hz) times 2 (2.12 at 250 Hz), and vanishes at DC
+   like its offset.
+   OTA1's own noise also sits on v1, which adds ca (1 - 1/z) to its gain of 2. The broadband part of each
+   summing node, taken from a closed-loop .noise of that configuration, folds flat into the band with a
+   density squared of 2/fs times its integral from fs/2 up. Fix: the noise bench adds OTA2's input noise
+   and the three closed-loop summing-node spectra, and the estimate carries all three terms. The
+   summing-node spectra are integrated to 1 GHz. They flatten near 1.5 nV/rtHz above 100 MHz, where the
+   sampling switches no longer pass them, so the top decade (about 15 % of the folded power) makes the
+   estimate high rather than low. At tt the estimate rose from 45.9 to 53.5 uVrms: OTA1 29.1, OTA2 11.8,
+   folded 24.2, kT/C 35.8 and prefilter 1.5 uV (noise bench, signoff sim, tt, 2026-12-25, schematic). The OTAs now
+   take 39.7 uV against the 25 uV of the plan's budget, and the row keeps 6.5 uV of margin.
+
 Phases and divider
 ------------------
 
@@ -188,3 +206,6 @@ Tool facts
   step took 27 min alone and 36 to 38 min inside the CI sign-off run of commit f1251f5, so CI time is
   planned from the shared figure.
 * ``signoff sim`` under ``taskset`` keeps its runs to the cores it was given, two at a time on two cores.
+* With five OTAs on one bias the noise bench's operating point starts from a singular matrix at the
+  bias's degeneration node and converges by ngspice's dynamic gmin stepping before each .noise. OTA1's
+  input noise then agrees with the former two-OTA deck within 0.05 % up to 100 kHz.

@@ -44,3 +44,33 @@ def root_sum_square(values):
     if values.size == 0 or not np.all(np.isfinite(values)):
         raise MeasurementError("root-sum-square needs finite values")
     return math.sqrt(np.sum(values ** 2))
+
+
+def shaped_band_noise(frequency, density, low, high, gain, points=4001):
+    """rms of density times gain(f) from low to high, on a fine log grid between the given points."""
+    band_noise(frequency, density, low, high)
+    grid = np.geomspace(low, high, points)
+    values = np.exp(np.interp(np.log(grid), np.log(frequency), np.log(density))) * np.abs(gain(grid))
+    power = values ** 2
+    return math.sqrt(np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(grid)))
+
+
+def folded_density(frequency, density, clock, fall=10.0):
+    """Flat density in 0 to fs/2 of noise sampled once a clock, from its spectrum above fs/2.
+
+    The sampled sequence holds the spectrum at every k fs +- f, so in the band it is flat with
+    density^2 = sum over k >= 1 of 2 S(k fs), which is 2/fs times the integral of S from fs/2 up.
+    The spectrum must have fallen by fall from fs to its end, or the sweep stops too early.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if not clock > 0.0:
+        raise MeasurementError(f"clock {clock} Hz is not positive")
+    if frequency.ndim != 1 or frequency.size < 2 or not frequency[0] <= clock / 2 < clock < frequency[-1]:
+        raise MeasurementError(f"sampled-noise spectrum must run from below {clock / 2:.6g} Hz to far above {clock:.6g} Hz")
+    rms = band_noise(frequency, density, clock / 2, frequency[-1])
+    at_clock = np.exp(np.interp(np.log(clock), np.log(frequency), np.log(density)))
+    if density[-1] * fall > at_clock:
+        raise MeasurementError(
+            f"sampled-noise spectrum has not fallen by {fall:g} from {clock:.6g} Hz to its end at {frequency[-1]:.6g} Hz")
+    return math.sqrt(2.0 / clock) * rms
