@@ -168,6 +168,22 @@ Binary records and make variables
    checked in a target of their own before anything is installed or built, with "not a number" and "outside
    the allowed range" told apart (NaN counts as not a number).
 
+Offset row with integrator 1 alone, unexplained
+   The offset bench took integrator 1's error charge alone, and neither the bench nor the configuration
+   said why that suffices or how far the bench itself is from zero. At DC integrator 1's charge balance
+   fixes v2 = (cin vin + error1)/cfb, so integrator 2's error charge is balanced by v1 (v1 = v2 -
+   error2/c2 with c2 = cq) and reaches the output only because v1 moves OTA1's summing node by v1/A,
+   which integrator 1 takes as input through (cin + cfb)/cfb. Fix: the bench records integrator 2's output
+   too, and the measurement reads its error charge from (cb + cq) w2[n+1] = cb w2[n] + c2 v1[n+1] + error,
+   since integrator 2 does not delay. Over 30 mismatch samples the output offset read a sigma of
+   1.806 mV, integrator 2's shift of v1 a sigma of 1.81 mV, and that shift referred to the output at 66 dB
+   a sigma of 0.0018 mV against the 0.3 mV of its row (offset bench, signoff sim, tt, 30 samples,
+   2026-12-25, schematic). Without mismatch the same bench read 0.0000 mV for both figures, with the
+   sampled v1 and w2 within 20 nV of zero (offset_floor, signoff sim, tt, 2026-12-25). That floor holds by
+   symmetry, since ngspice solves both halves alike, so it bounds the bench's own asymmetry and not the
+   integration error of a mismatched sample. The slope of 16 uV a clock that had been seen at reltol 1e-4
+   did not appear in this bench.
+
 Tool facts
 ----------
 
