@@ -151,6 +151,23 @@ Output common mode after the headroom changes
    -6.3 mV at ff_hot, 1.08 V. The replica's vds is its vsg and not the top sources' 0.2 V, which moves
    vbcm by a few mV. Settling and start-up are unchanged (startup bench, tt, 84.4 us). Noise rose from
    45.9 to 47.0 uVrms at tt with the wider top sources (noise bench, signoff sim, schematic).
+Noise estimate without OTA2 and without folded noise
+   The noise estimate took OTA1's in-band noise times a noise gain of 2, kT/C and the prefilter, and left
+   out OTA2 and the broadband noise that sampling folds into the band. The loop's charge equations give
+   the input noise as cin vin = (cin + cfb) e1 + ca (1 - 1/z) (e1 + e2) + (ca/c2) (1 - 1/z) ((cb + cq) z -
+   cb) h2, with e1 and e2 each OTA's summing-node noise in its transfer phase and h2 OTA2's in its hold
+   phase, when cfb samples the output. OTA2's slow noise is the same in both of its phases and reaches the
+   input through about 2 pi f ca/(fs cin) (1.41 at 250 Hz) times 2 (2.12 at 250 Hz), and vanishes at DC
+   like its offset.
+   OTA1's own noise also sits on v1, which adds ca (1 - 1/z) to its gain of 2. The broadband part of each
+   summing node, taken from a closed-loop .noise of that configuration, folds flat into the band with a
+   density squared of 2/fs times its integral from fs/2 up. Fix: the noise bench adds OTA2's input noise
+   and the three closed-loop summing-node spectra, and the estimate carries all three terms. The
+   summing-node spectra are integrated to 1 GHz. They flatten near 1.5 nV/rtHz above 100 MHz, where the
+   sampling switches no longer pass them, so the top decade (about 15 % of the folded power) makes the
+   estimate high rather than low. At tt the estimate rose from 45.9 to 53.5 uVrms: OTA1 29.1, OTA2 11.8,
+   folded 24.2, kT/C 35.8 and prefilter 1.5 uV (noise bench, signoff sim, tt, 2026-12-25, schematic). The OTAs now
+   take 39.7 uV against the 25 uV of the plan's budget, and the row keeps 6.5 uV of margin.
 
 Phases and divider
 ------------------
@@ -230,6 +247,43 @@ Step fit with a free offset
    record reads as gain (10 mV on a 0.2 V step reads as +0.42 dB), so the step rows are not run with
    mismatch.
 
+Ripple fit without the common-mode tails
+   The ripple fit carried the filter's own settling after release but not the summing nodes' common-mode
+   tails, exp(-t/tau) with tau = CA/Cfb = 115 clocks (integrator 1) and CB/(C2 + CQ) = 29 clocks
+   (integrator 2). Mismatch converts part of each to the differential output. On a synthetic record the
+   other columns took most of such a tail, and 1 mV of it at release still read 1.8 uV (115 clocks) or
+   2.4 uV (29 clocks) of 1 kHz ripple, against 100 uV at 46 dB and 10 uV at 60 dB. Fix: one column for
+   each tail, its time constant given to the measurement as the clock period and the capacitor ratio.
+   Such a tail alone now reads at the record's own floor, and 150 uV of ripple under a 3 mV tail of either
+   sign reads within 1 %. The fit's constant, the output's DC level with every tail gone, is printed as
+   output_dc_mv.
+
+Binary records and make variables
+   A record holding binary bytes stopped every measurement with a Python traceback, because the reader
+   decoded it as text before any check. The reader now takes the bytes, rejects NUL bytes and anything
+   that is not ASCII as binary data, and every command turns an error it did not foresee into one line on
+   stderr with exit code 1 and no figure. A test feeds a missing, empty, binary, non-ASCII, garbled,
+   ragged and headerless record to each command. ``make sim TEMP=abc`` said that abc was outside the
+   range, because one Python call both parsed and compared, with its error hidden. The variables are now
+   checked in a target of their own before anything is installed or built, with "not a number" and "outside
+   the allowed range" told apart (NaN counts as not a number).
+
+Offset row with integrator 1 alone, unexplained
+   The offset bench took integrator 1's error charge alone, and neither the bench nor the configuration
+   said why that suffices or how far the bench itself is from zero. At DC integrator 1's charge balance
+   fixes v2 = (cin vin + error1)/cfb, so integrator 2's error charge is balanced by v1 (v1 = v2 -
+   error2/c2 with c2 = cq) and reaches the output only because v1 moves OTA1's summing node by v1/A,
+   which integrator 1 takes as input through (cin + cfb)/cfb. Fix: the bench records integrator 2's output
+   too, and the measurement reads its error charge from (cb + cq) w2[n+1] = cb w2[n] + c2 v1[n+1] + error,
+   since integrator 2 does not delay. Over 30 mismatch samples the output offset read a sigma of
+   1.806 mV, integrator 2's shift of v1 a sigma of 1.81 mV, and that shift referred to the output at 66 dB
+   a sigma of 0.0018 mV against the 0.3 mV of its row (offset bench, signoff sim, tt, 30 samples,
+   2026-12-25, schematic). Without mismatch the same bench read 0.0000 mV for both figures, with the
+   sampled v1 and w2 within 20 nV of zero (offset_floor, signoff sim, tt, 2026-12-25). That floor holds by
+   symmetry, since ngspice solves both halves alike, so it bounds the bench's own asymmetry and not the
+   integration error of a mismatched sample. The slope of 16 uV a clock that had been seen at reltol 1e-4
+   did not appear in this bench.
+
 Tool facts
 ----------
 
@@ -277,3 +331,6 @@ Tool facts
 * ``$&vector`` prints six significant digits, too few for an alter that trims a level to a microvolt.
   ``alter v1 dc = vector`` takes the vector at full precision, and vectors kept in the const plot
   survive the plots that each ``op`` makes.
+* With five OTAs on one bias the noise bench's operating point starts from a singular matrix at the
+  bias's degeneration node and converges by ngspice's dynamic gmin stepping before each .noise. OTA1's
+  input noise then agrees with the former two-OTA deck within 0.05 % up to 100 kHz.
