@@ -136,10 +136,13 @@ would. Each finding is fixed at its cause. The last column names the row, test o
      - Reference kicks: vcmi moves 9 mV and vcmo 5 mV peak-to-peak every clock, back within 0.1 mV only
        at the end of the phase.
      - moderate
-     - Not changed. The kick charges of the two sides add to a common-mode charge that does not depend
-       on the differential signal, so only mismatch carries a fixed part of it to the differential
-       output, where it is offset.
-     - Not measured at ss_cold yet; listed on signoff/pending as reference_kicks.
+     - Not changed. Measured at ss_cold after the reset change, the kicks are 3.8 to 4.7 mV on vcmi and
+       1.9 to 2.3 mV on vcmo, and both still move 33 and 45 uV in the last 0.5 us before the early
+       phase opens. The kick charges of the two sides add to a common-mode charge that does not depend
+       on the differential signal, so only mismatch carries a fixed part of the residue to the
+       differential output, as offset: about 1 % of 45 uV, against the 3 mV offset row.
+     - A 0.3 ms range A step record at ss_cold (signoff sim, schematic, 2026-12-25), and the offset and
+       ripple rows, whose mismatch samples carry any such part.
    * - F3
      - At ff, 85 C and 1.08 V the amplifier output reached only +0.14 V per side, against the +-0.165 V
        that v1 needs.
@@ -157,20 +160,26 @@ would. Each finding is fixed at its cause. The last column names the row, test o
      - The noise estimate left out OTA2's 1/f noise and the amplifiers' broadband noise folded by
        sampling.
      - moderate
-     - Both terms added to the estimate.
+     - Both terms added from the loop's charge equations, with OTA2's input noise and closed-loop
+       summing-node spectra in the noise bench. The estimate rose from 45.9 to 53.5 uVrms at tt.
      - tests/test_measure_noise_estimate.py and the noise row.
    * - F6
      - The ripple fit had no column for the summing-node common-mode tail (115 clocks).
      - moderate
-     - The column is added.
-     - tests/test_measure_ripple.py and the ripple rows.
+     - A column for each summing node's tail (115 and 29 clocks), and the fit's constant printed as
+       the output's DC level.
+     - tests/test_measure_ripple.py (a tail alone reads at the record's floor, 150 uV of ripple under a
+       3 mV tail of either sign within 1 %) and the ripple rows.
    * - F7
      - The offset row took integrator 1 alone without saying why that suffices, and had no numerical
        floor.
      - moderate
-     - The row says why (at DC the charge balance of integrator 1 fixes v2, so integrator 2's error
-       charge lands on v1), and the bench adds a run without mismatch.
-     - The offset row and its floor figure.
+     - The bench and the configuration say why (at DC the charge balance of integrator 1 fixes v2, so
+       integrator 2's error charge lands on v1), and show it: integrator 2's error referred to the
+       output has its own row. A bench without mismatch gives the numerical floor. The locked row's
+       text itself is not the project's to change.
+     - Rows offset_int2 (0.0018 mV sigma at tt against 0.3) and offset_floor (0.0000 mV at tt), and
+       tests/test_measure_offset.py.
    * - F8
      - The stability bench took its DC point from a behavioural source standing in for the
        switched-capacitor CMFB.
@@ -186,8 +195,9 @@ would. Each finding is fixed at its cause. The last column names the row, test o
      - Binary junk in a record gave a traceback, TEMP=abc read as out of range, CORNER=ss was not
        explained, and make help was missing.
      - moderate
-     - Clear errors, the README's Use section and make help.
-     - tests of measure/ and the Makefile.
+     - Every reader refuses binary or garbled input with one line and exit 1, make checks its
+       variables before any work, make help, and a table of the corners in the README's Use section.
+     - tests/test_measure_inputs.py.
    * - F11
      - The gain-boost loops' stability was not shown.
      - serious
