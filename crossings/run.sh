@@ -16,5 +16,5 @@ for crossing in $crossings; do
   signoff sim "$config" $benches --corner "$crossing" -j "$cores" --out "$out/$crossing" \
     > "$out/$crossing.log" 2>&1 || status=1
 done
-python3 crossings/table.py "$out" $crossings > crossings/results.md
+python3 tools/rows_table.py crossings/header.md "$out" $crossings > crossings/results.md
 exit $status
