@@ -220,9 +220,22 @@ Ramp and sense delays stalled the whole-filter transient
      generator, not the switch network or the drivers, is what stalls the solver.
 
    Fix: each delay is a chain of weak inverters (0.3u/1u and 0.8u/1u), each into a 10 um unit, so every
-   stage sees an edge of a few ns and no slow ramp is left. Eight stages of 6 um units and four and eight
-   stages of 10 um units ran 0.5 ms at tt, ss_cold and ff_hot. Two and four stages of 16 um units,
-   with slower edges, stopped at ss_cold. The design uses four and eight stages of 10 um units.
+   stage sees an edge of a few ns and no slow ramp is left. Eight and sixteen stages of 6 um units ran
+   0.5 ms at tt, ss_cold and ff_hot, four and eight stages of 10 um units ran 0.5 ms at tt and ss_cold,
+   and two and four stages of 16 um units, with slower edges, stopped at ss_cold. The design uses four and
+   eight stages of 10 um units, which then ran whole records with no stop: step_a at tt, ss_cold and
+   ff_hot, step_b at ss_cold and both ripple samples at ss_cold (signoff sim, schematic, 2026-12-25,
+   eight to ten runs sharing the 8 cores, 560 to 663 s each). The generator alone has 64 MOS devices, six
+   more than the first one, and the whole filter takes about 230 time points a clock at reltol 1e-3 where
+   ideal pulses into the same line drivers take 164.
+
+Operating point at ss_cold fell back to a transient one
+   With the new generator, the reset divider and the headroom changes together, gmin and source stepping
+   failed at ss_cold and ngspice fell back to a transient operating point, which started vcmo 120 mV high.
+   The range A step then read the summing nodes 123 mV and 87 mV off vcmi 0.1 ms after release, while
+   tt read 3 mV. Any one of the three changes alone left the operating point converging. Fix: nodesets on
+   the phase lines at their clk-low levels and on vcmo and vcmi at their ratios, in the fixture and the
+   startup bench. The same step then read 0.62 and -0.53 mV (signoff sim, schematic, 2026-12-25).
 
 Reset fought the references
    In reset the amplifier outputs were tied to vcmo while cmfb was forced to vbcm. At cmfb = vbcm an

@@ -70,22 +70,31 @@ CB = 58 units of 200 fF, the exact corner is 250.5 Hz and the DC gain is Cin/Cfb
 
 What sets the design apart is how it moves charge. Every cap_cmim has both plates switched, so no plate
 parasitic enters a ratio. The plates on the OTA side are switched by NMOS devices on early phases that
-open 16 to 40 ns before the signal-side transmission gates, so the charge they inject does not depend on
+open 17 to 29 ns before the signal-side transmission gates, so the charge they inject does not depend on
 the signal. The input capacitors short their signal plates together in the transfer phase, so the input
 common mode is never integrated, while Cfb, C2 and CQ return their signal plates to vcmo. That common-mode
-charge holds each summing node at vcmi within 115 and 29 clocks, with no common-mode loop of its own. An
-analog reset from rst_n through kit inverters ties the summing nodes, OTA outputs and CMFB nodes to their
-references, which gives the capacitor-only loop a defined operating point. No switch is placed across CA
-or CB, because its leakage would be integrated.
+charge holds each summing node at vcmi within 115 and 29 clocks, with no common-mode loop of its own.
+
+The phase generator is open loop. Two chains of weak inverters, each stage loading a 10 um cap_cmim,
+delay clkf to d1 (the early-phase lead, 21 ns at tt) and d1 to d2 (the non-overlap, 46 ns at tt), and four
+static gates form p1e = clkf and d2, p1 = d1 and d2, p2e = not clkf and not d2, p2 = not d1 and not d2.
+Every phase-1 line needs d2 high and every phase-2 line needs d2 low, so no clkf pulse, however short or
+late, can make the two sets overlap. Every stage sees an edge of a few ns, never a slow ramp, which is what
+lets the whole filter run at gear, reltol 1e-3.
+
+An analog reset from rst_n through kit inverters ties the summing nodes to vcmi, each OTA's outputs to a
+divider of its CMFB's own at VDD/2 (drawing current in reset only) and the CMFB nodes to their
+references, which gives the capacitor-only loop a defined operating point without loading the vcmo and
+vcmi ladder. No switch is placed across CA or CB, because its leakage would be integrated.
 
 | block | file | function |
 |---|---|---|
 | aalf_prefilter | cells/aalf_prefilter.spice | rhigh legs and a differential cap_cmim, pole near 5 kHz |
 | aalf_ota | cells/aalf_ota.spice | folded cascode with PMOS input and gain-boosted NMOS cascodes, used twice |
-| aalf_cmfb | cells/aalf_cmfb.spice | switched-capacitor common-mode feedback and output reset, used twice |
+| aalf_cmfb | cells/aalf_cmfb.spice | switched-capacitor common-mode feedback and output reset divider, used twice |
 | aalf_int1_array | cells/aalf_int1_array.spice | Cin, Cfb, CA, their switches and the summing-node reset |
 | aalf_int2_array | cells/aalf_int2_array.spice | C2, CQ, CB, their switches and the summing-node reset |
-| aalf_phases | cells/aalf_phases.spice | non-overlapping two-phase generator with early phases |
+| aalf_phases | cells/aalf_phases.spice | open-loop non-overlapping two-phase generator with early phases |
 | aalf_bias | cells/aalf_bias.spice | constant-gm bias with start-up, vcmo and vcmi ladder |
 | aalf_core | cells/aalf_core.spice | the whole filter, included by the benches |
 | aalf_divider | rtl/aalf_divider.sv | glitch-free range divider on sg13g2_stdcell, run in ngspice through d_cosim |
@@ -113,6 +122,8 @@ make sim RANGE=B CORNER=ss TEMP=-20   # any range, corner (tt, ss, ff), TEMP fro
 make test                             # the measurement tests
 make signoff                          # signoff run, the project's sign-off
 make help                             # targets and variables
+make crossings                        # each block's shortest bench at the crossings, crossings/results.md
+make mc RANGE=A                       # fixed-seed mismatch sweeps, mc/results_a.md (hours on 8 cores)
 ```
 
 CORNER names a whole corner of the specification, not only the transistors:
@@ -145,13 +156,16 @@ the fitted response on the unit circle.
 
 | bench | figures |
 |---|---|
-| step_a, step_b | corner_hz, dc_gain_db, summing-node common modes |
+| step_a, step_b | corner_hz, dc_gain_db, summing-node common modes at the end and 0.1 ms after release, the shortest p1 pulse of the record |
 | ripple | rejection_db: 20 mV 1 kHz on VDD over 3 ms after 0.5 ms of settling, one run a mismatch sample, the filter's own settling tail fitted out with the ripple |
 | offset | output_mv: integrator 1's error charge per clock, referred to the output |
 | noise | input_uvrms: labelled estimate from OTA .noise, prefilter .noise and kT/C |
 | current | idd_ua: mean VDD current in range A |
-| stability | differential and common-mode loop phase margins of both OTAs |
-| startup | settle_us of the bias from a 100 us ramp, and restart from a held zero state |
+| stability | differential, common-mode and gain-boost loop phase margins of both OTAs, at the DC levels of the clocked CMFB |
+| saturation | smallest vds - vdsat of every device meant to be saturated in both OTAs and the bias |
+| swing | each OTA's output range per side over which it keeps 60 dB of gain |
+| offset_floor | the offset bench without mismatch, its numerical floor |
+| startup | settle_us of the bias from a 100 us ramp, restart from a held zero state, vcmo, vcmi and the outputs through reset |
 | settle | each OTA's transfer settling to 0.01 % |
 | phases | non-overlap, early lead, edges and p1 width through the divider and kit buffer |
 
