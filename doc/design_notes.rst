@@ -347,3 +347,16 @@ Tool facts
 * With five OTAs on one bias the noise bench's operating point starts from a singular matrix at the
   bias's degeneration node and converges by ngspice's dynamic gmin stepping before each .noise. OTA1's
   input noise then agrees with the former two-OTA deck within 0.05 % up to 100 kHz.
+* ``set xtrtol=7`` in a deck's .control, before the tran, restores the truncation-error tolerance that
+  the xspice bridges force to 1. On the whole filter it halved the time points of a 120 us record
+  (1775 against 4081 accepted at reltol 1e-3, tt).
+* A node that only an ideal source and a bridge input see has no truncation error of its own, so the
+  solver may step across a source's whole edge in one step.
+* 'Timestep too small' with 'cause unrecorded' names no node. Every such stop met here came while a slow
+  ramp inside the phase generator crossed a sense stage, and none with ideal phase lines.
+* ngspice reads ``ln`` in a subcircuit parameter expression as the logarithm, so a parameter of that name
+  fails with 'Expression err: ln'.
+* ``signoff sim`` with ``--samples`` runs the mismatch samples at once on ``-j`` cores (eight by default
+  on this machine).
+* d_cosim cannot take back a time step that the analog solver rejects (its source says so). Nothing
+  seen here traced back to that.
