@@ -13,7 +13,7 @@ corner_name_tt := tt
 corner_name_ss := ss_cold
 corner_name_ff := ff_hot
 
-.PHONY: all help check-variables setup rtl sim test signoff mc crossings layout model clean
+.PHONY: all help check-variables setup rtl sim test signoff mc crossings layout layout-gds layout-image model clean
 
 all: rtl test
 
@@ -37,7 +37,10 @@ help:
 	@echo "  make clean     removes build/"
 	@echo "  make mc        fixed-seed mismatch sweeps of RANGE, results in mc/ (hours on 8 cores)"
 	@echo "  make crossings each block's shortest bench at the crossings, results in crossings/"
-	@echo "  make layout, make model   not built yet"
+	@echo "  make layout    draws the first-integrator array, runs the kit's DRC, LVS and extraction,"
+	@echo "                 prints its area and wiring capacitance (about a minute)"
+	@echo "  make layout-image   redraws doc/aalf_int1_array.png from the drawn array"
+	@echo "  make model     not built yet"
 	@echo "variables of make sim:"
 	@echo "  RANGE=A|B      filter range (default A)"
 	@echo "  CORNER=tt|ss|ff   tt is 1.2 V and 25 C; ss runs ss_cold (1.08 V, -20 C, worst-case rhigh and cap_cmim);"
@@ -87,7 +90,69 @@ mc: check-variables setup rtl
 crossings: setup rtl
 	bash crossings/run.sh
 
-layout model:
+# first-integrator array: klayout script, the kit's drc on one thread, then lvs and extraction in signoff
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+ARRAY := aalf_int1_array
+ARRAY_CONFIG := signoff/$(ARRAY).toml
+KIT_DRC := $(KLAYOUT_PATH)/tech/drc/ihp-sg13g2.drc
+KIT_DRC_EXTRA := $(KLAYOUT_PATH)/tech/drc/rule_decks/sg13g2_maximal.drc
+
+layout-gds: build/gds/$(ARRAY).gds build/gds/$(ARRAY).spice
+
+build/gds/$(ARRAY).gds: layout/$(ARRAY).py
+	@mkdir -p build/gds
+	klayout -zz -r layout/$(ARRAY).py
+
+# the drawn cell replaces the schematic's wire estimates by its own wiring, so lvs reads the cell without them
+build/gds/$(ARRAY).spice: cells/$(ARRAY).spice
+	@mkdir -p build/gds
+	sed -e '/^\* wire estimates/d' -e '/^c/d' $< > $@
+
+layout: layout-gds
+	@mkdir -p build/drc
+	@rm -f build/drc/*
+	@start=$$(date +%s); \
+	for deck in $(KIT_DRC) $(KIT_DRC_EXTRA); do \
+	  name=$$(basename $$deck .drc); \
+	  klayout -b -r $$deck -rd input=$(CURDIR)/build/gds/$(ARRAY).gds -rd report=$(CURDIR)/build/drc/$$name.lyrdb \
+	    -rd topcell=$(ARRAY) -rd top_cell=$(ARRAY) -rd run_mode=flat -rd threads=1 -rd thr=1 -rd no_recommended=false \
+	    -rd log=$(CURDIR)/build/drc/$$name.log >/dev/null || { echo "drc: $$name did not run" >&2; exit 1; }; \
+	done; \
+	count=$$($(PYTHON) -c "$$COUNT_VIOLATIONS" build/drc/*.lyrdb) || exit 1; \
+	echo "drc: $$count violations in $$(( $$(date +%s) - start )) s, reports in build/drc"; \
+	[ "$$count" = 0 ]
+	signoff run $(ARRAY_CONFIG) --only lvs,pex
+	@$(PYTHON) -c "$$PRINT_FIGURES" build/signoff/$(ARRAY)/report.json $(ARRAY)
+
+layout-image: layout-gds
+	klayout -zz -r layout/$(ARRAY)_image.py
+
+define COUNT_VIOLATIONS
+import sys, xml.etree.ElementTree as tree
+if len(sys.argv) < 3:
+    sys.exit("drc: a report is missing")
+count = 0
+for report in sys.argv[1:]:
+    root = tree.parse(report).getroot()
+    if root.find("categories") is None:
+        sys.exit(f"drc: {report} lists no rules")
+    items = root.find("items")
+    count += 0 if items is None else len(items)
+print(count)
+endef
+export COUNT_VIOLATIONS
+
+define PRINT_FIGURES
+import json, sys
+figures = json.load(open(sys.argv[1]))["figures"]
+cell = sys.argv[2]
+print(f"area: {figures[cell + '.area_um2']:.0f} um2")
+print(f"wiring capacitance: {figures[cell + '.wiring_fF']:.0f} fF")
+endef
+export PRINT_FIGURES
+
+model:
 	@echo "error: make $@ is not built yet (listed in signoff/pending)" >&2; exit 1
 
 clean:
