@@ -42,7 +42,7 @@ variants = {}
 def place(name, x, y, **params):
     key = (name, tuple(sorted(params.items())))
     if key not in variants:
-        cell = layout.create_cell(name, "SG13_dev", {k: v for k, v in params.items()})
+        cell = layout.create_cell(name, "SG13_dev", dict(params))
         if cell is None:
             raise SystemExit(f"error: SG13_dev has no PCell {name}")
         variants[key] = cell
@@ -55,6 +55,8 @@ unit = 11.5
 pitch = 14.0
 columns, rows = 18, 13
 centre_row = rows // 2
+
+# topmetal1 of the kit's cmim, inside its mim
 top_plate_low, top_plate_high = 0.08, 11.42
 
 
@@ -67,6 +69,8 @@ def mim_y(row):
 
 
 # ca rows in mirrored pairs about the centre row, so each side's centroid sits on the centre row
+# the centre row puts 7 units of side p left of cin and cfb and 7 of side n right of them, which moves
+# the two ca centroids apart by 0.67 of a pitch along the rows
 pair_side = ["p", "n", "n", "p", "p", "n"]
 row_side = {}
 for r in range(centre_row):
@@ -186,7 +190,7 @@ place("via_stack", tie_x, track_y["vss"], b_layer="Metal3", t_layer="Metal5", vn
 track_taps["vss"].append(tie_x)
 
 # switches
-# drain, gate, source, kind, width; drain and source as in the schematic
+# drain, gate, source, kind and width, as in the schematic
 switches = [
     ("ainp", "p1", "vfp", "n", 2), ("ainn", "p1", "vfn", "n", 2), ("ainp", "p2", "ainn", "n", 2),
     ("afbp", "p1", "v2n", "n", 2), ("afbn", "p1", "v2p", "n", 2),
