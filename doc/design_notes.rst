@@ -284,6 +284,47 @@ Offset row with integrator 1 alone, unexplained
    integration error of a mismatched sample. The slope of 16 uV a clock that had been seen at reltol 1e-4
    did not appear in this bench.
 
+First-integrator array layout
+-----------------------------
+
+Via4 spacing at the integrator-output straps
+   The first GDS from layout/aalf_int1_array.py failed V4.b at 26 places (kit DRC through ``signoff run
+   signoff/aalf_int1_array.toml --only drc,lvs,pex``, 2026-12-25). Cause: the two Via4 that join each row's
+   bottom plates to the v1 strap were 0.4 um apart on centre, which leaves 0.21 um against the 0.22 um
+   rule. Fix: 0.5 um on centre.
+
+Wire estimates refused by LVS
+   The same run failed LVS because the cell's schematic holds its wire-estimate capacitors, which LVS
+   counts as ideal elements that can't be drawn. Fix: ``make layout-gds`` writes
+   build/gds/aalf_int1_array.spice, the cell without its wire estimates, and the array's configuration
+   matches the layout against that file. The drawn wiring takes their place in the extracted netlist.
+
+Switched nets coupled onto the summing-side plates
+   In the first extraction every Metal3 track below the array ran its full 285 um width, in an order
+   that put switched nets side by side. The extracted netlist held 19.2 fF from afbn to bp, 19.2 fF from
+   afbp to ainn and 19 to 29 fF between each other pair of neighbours. bp carries the charge of cinp and
+   cfbp into sump, so 19 fF switched from v2p to vcmo each clock acts as a tenth of cfb fed back from the
+   wrong side. Fix: the summing-side nets (sump, sumn, bp, bn) sit nearest the array, vcmi, vss and vcmo
+   lie between the floating input plates, the feedback plates and the driven nets, these three span
+   every tap as shields, every other track ends at its own taps, and the right-hand summing-node straps
+   end inside the array. After the change the largest coupling from a plate of one side onto bp or bn
+   was 0.16 fF, and the wiring capacitance fell from 1900 to 1527 fF (signoff pex, 2026-12-25).
+
+Charge-gain bench read low
+   The first charge-gain bench integrated the currents of the sources that hold the summing nodes with
+   ``meas ... integ`` over the saved points. It read 0.9897 on the schematic at tt with 0.2 V, 0.967 with
+   2 mV, and 0.9717 in a scratch copy with ideal switches, where the exact answer is 1. Cause: the
+   integral over the saved points misses part of the switching spikes. A finer time step did not change
+   it (0.9898). Fix: each source current is mirrored by a current-controlled current source onto a 10 pF
+   bench capacitor, so the simulator integrates it with its own charge control. The schematic then read
+   0.9999 at tt, ss_cold and ff_hot, and the ideal-switch copy 0.99996 (int1_array bench, signoff sim,
+   2026-12-25).
+
+Charge-gain operating point
+   The first sign-off run of the array noted that the bench's operating point had converged only by
+   ngspice's transient fallback. Cause: every phase was low at t = 0, so the plates had no DC path. Fix:
+   p1 and p1e start high.
+
 Tool facts
 ----------
 
@@ -334,3 +375,7 @@ Tool facts
 * With five OTAs on one bias the noise bench's operating point starts from a singular matrix at the
   bias's degeneration node and converges by ngspice's dynamic gmin stepping before each .noise. OTA1's
   input noise then agrees with the former two-OTA deck within 0.05 % up to 100 kHz.
+* The kit's KLayout decks check the 300-unit first-integrator array in about 9 s together, one thread each
+  (ihp-sg13g2.drc flat, then sg13g2_maximal.drc), and signoff's LVS and capacitance extraction take about
+  1 s each. A topmetal1 bridge between two units of one net across the 2.5 um gap between their MIMs
+  passes MIM.e.

@@ -112,6 +112,7 @@ make sim RANGE=A                      # whole-filter step at typical, prints cor
 make sim RANGE=B CORNER=ss TEMP=-20   # any range, corner (tt, ss, ff), TEMP from -20 to 85 and VDD
 make test                             # the measurement tests
 make signoff                          # signoff run, the project's sign-off
+make layout                           # draws the first-integrator array, DRC, LVS, extraction
 make help                             # targets and variables
 ```
 
@@ -134,6 +135,47 @@ specification. Its last line is the verdict, and only SIGNOFF PASS is signed off
 everything that failed is on the list of open items, signoff/pending, which CI prints. The configuration
 is signoff/aalf.toml. It includes signoff/aalf.limits.toml, an equal copy of the locked limits, which
 `signoff run` compares with the lock itself.
+
+## Layout
+
+The first-integrator array (aalf_int1_array) is drawn by layout/aalf_int1_array.py, a KLayout script
+that places the kit's cmim, nmos, pmos, tap and via PCells and types the wiring. It writes
+build/gds/aalf_int1_array.gds, which is not committed. doc/aalf_int1_array.png shows it
+(`make layout-image`).
+
+The 234 active units form 13 rows of 18, inside a ring of 66 dummy units whose plates are tied to vss.
+Each row of CA units belongs to one side, and the rows come in pairs mirrored about the centre row, so
+both sides' centroids lie on the centre row. The centre row holds Cfbp, Cinp, Cinn and Cfbn in its
+middle, with 7 units of CA p to their left and 7 of CA n to their right. This puts the two CA centroids
+0.67 of a pitch (9.4 um) apart along the rows. Top plates of a row are joined on TopMetal1 and reach the
+summing-node straps on TopMetal2, bottom plates are joined on Metal5 and reach the v1 straps on Metal4.
+The switches sit in one row below the array, and each of their nets has its own Metal3 track, ordered
+so that fixed levels separate the summing-side and input plates from the switched nets.
+
+`make layout` runs the script, the kit's KLayout DRC decks on one thread, and LVS and capacitance
+extraction through `signoff run signoff/aalf_int1_array.toml --only lvs,pex`, then prints the area and
+the wiring capacitance. signoff/aalf_int1_array.toml holds the array's own row, the charge that Cin and
+Cfb move per clock against CA, over the 2/115 of the unit counts, with the summing nodes held by the
+bench (benches/int1_array_charge.sp). LVS merges parallel capacitors and compares their total within
+1 %, so the ratio itself is judged only by this row. Its planted fault
+(tests/faults/int1_cin_top_plate_open.patch) leaves Cinp's top plate unconnected, and the row then read
+0.58 to 0.60. In edited copies of the extracted netlist at tt it read 0.75 with Cfbp's top plate open and
+0.007 with both feedback top plates on the wrong side. A CA one unit short on one side moved it by only
+0.43 % (1.0026), so that slip is caught by neither check.
+
+| figure | value |
+|---|---|
+| area | 68059 um2 (278.7 by 244.2 um) |
+| wiring capacitance | 1527 fF |
+| DRC, LVS | 0 violations, match |
+| charge gain at tt, ss_cold, ff_hot (extracted, limit 0.99 to 1.01) | 0.99824, 0.99836, 0.99806 |
+| charge gain on the schematic at the same corners | 0.99992, 0.9999, 0.99994 |
+
+The figures come from `signoff run signoff/aalf_int1_array.toml` on 2026-12-25 (SIGNOFF PASS, 20 s on
+8 cores with the planted fault) and from `signoff sim ... --schematic` for the schematic row. The
+extracted array reads 0.18 % low, mostly because its netlist adds 1.8 fF between the plates of each CA
+unit and about 1.2 fF between those of each input or feedback unit. Whole-filter benches still simulate
+the schematic of the array.
 
 ## Benches
 
