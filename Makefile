@@ -38,7 +38,7 @@ help:
 	@echo "  make mc        fixed-seed mismatch sweeps of RANGE, results in mc/ (hours on 8 cores)"
 	@echo "  make crossings each block's shortest bench at the crossings, results in crossings/"
 	@echo "  make layout    draws the first-integrator array, runs the kit's DRC, LVS and extraction,"
-	@echo "                 prints its area and wiring capacitance (about a minute)"
+	@echo "                 prints its area and wiring capacitance (about 15 s)"
 	@echo "  make layout-image   redraws doc/aalf_int1_array.png from the drawn array"
 	@echo "  make model     not built yet"
 	@echo "variables of make sim:"
