@@ -98,16 +98,11 @@ ARRAY_CONFIG := signoff/$(ARRAY).toml
 KIT_DRC := $(KLAYOUT_PATH)/tech/drc/ihp-sg13g2.drc
 KIT_DRC_EXTRA := $(KLAYOUT_PATH)/tech/drc/rule_decks/sg13g2_maximal.drc
 
-layout-gds: build/gds/$(ARRAY).gds build/gds/$(ARRAY).spice
+layout-gds: build/gds/$(ARRAY).gds
 
 build/gds/$(ARRAY).gds: layout/$(ARRAY).py
 	@mkdir -p build/gds
 	klayout -zz -r layout/$(ARRAY).py
-
-# the drawn cell replaces the schematic's wire estimates by its own wiring, so lvs reads the cell without them
-build/gds/$(ARRAY).spice: cells/$(ARRAY).spice
-	@mkdir -p build/gds
-	sed -e '/^\* wire estimates/d' -e '/^c/d' $< > $@
 
 layout: layout-gds
 	@mkdir -p build/drc

@@ -47,14 +47,4 @@ xbn2 bn p2e sumn vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.6
 xrstp sump rst vcmi vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xrstn sumn rst vcmi vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* wire estimates
-cwsp sump vss 10f
-cwsn sumn vss 10f
-cwbp bp vss 5f
-cwbn bn vss 5f
-cwinp ainp vss 5f
-cwinn ainn vss 5f
-cwfbp afbp vss 5f
-cwfbn afbn vss 5f
-
 .ends aalf_int1_array

@@ -307,10 +307,9 @@ Via4 spacing at the integrator-output straps
    rule. Fix: 0.5 um on centre.
 
 Wire estimates refused by LVS
-   The same run failed LVS because the cell's schematic holds its wire-estimate capacitors, which LVS
-   counts as ideal elements that can't be drawn. Fix: ``make layout-gds`` writes
-   build/gds/aalf_int1_array.spice, the cell without its wire estimates, and the array's configuration
-   matches the layout against that file. The drawn wiring takes their place in the extracted netlist.
+   The same run failed LVS because the cell's schematic held its wire-estimate capacitors, which LVS
+   counts as ideal elements that can't be drawn. Fix: the wire estimates left cells/aalf_int1_array.spice,
+   whose every bench now simulates the extracted netlist with its drawn wiring instead.
 
 Switched nets coupled onto the summing-side plates
    In the first extraction every Metal3 track below the array ran its full 285 um width, in an order
