@@ -10,7 +10,7 @@ cores=${CORES:-$(nproc)}
 
 # bench, corners and samples of each sweep
 case "$range" in
-  a) sweeps="offset:tt,ss_cold,ff_hot:100 ripple:tt,ff_hot:10 step_settled_a:tt:10 stability:tt,ss_cold,ff_hot:10" ;;
+  a) sweeps="stability:tt,ss_cold,ff_hot:10 step_settled_a:tt:10 ripple:tt,ff_hot:10 offset:tt,ss_cold,ff_hot:100" ;;
   b) sweeps="step_settled_b:tt:10" ;;
   *) echo "mc: RANGE must be A or B" >&2; exit 2 ;;
 esac
@@ -19,14 +19,27 @@ rm -rf "$out"
 mkdir -p "$out"
 status=0
 runs=""
+remaining=""
+for sweep in $sweeps; do
+  IFS=: read -r bench corners samples <<< "$sweep"
+  for corner in ${corners//,/ }; do
+    remaining="$remaining ${bench}_$corner"
+  done
+done
+
+# the table is written again after every run, so a sweep cut short still leaves what it ran
 for sweep in $sweeps; do
   IFS=: read -r bench corners samples <<< "$sweep"
   for corner in ${corners//,/ }; do
     run=${bench}_$corner
-    runs="$runs $run"
     signoff sim "$config" "$bench" --corner "$corner" --samples "$samples" -j "$cores" --out "$out/$run" \
       > "$out/$run.log" 2>&1 || status=1
+    runs="$runs $run"
+    remaining=$(echo "$remaining" | sed "s/ $run\b//")
+    python3 tools/rows_table.py "mc/header_$range.md" "$out" $runs > "mc/results_$range.md"
+    if [ -n "${remaining// /}" ]; then
+      printf '\nNot run yet:%s\n' "$remaining" >> "mc/results_$range.md"
+    fi
   done
 done
-python3 tools/rows_table.py "mc/header_$range.md" "$out" $runs > "mc/results_$range.md"
 exit $status
