@@ -118,6 +118,13 @@ option method=gear reltol=1e-4
 foreach resistor rbreak1p rbreak1n rbreak2p rbreak2n rbreakcm1 rbreakcm2
   alter $resistor = 1e18
 end
+
+* The breaks are shrunk to 1 nH for the transient and restored afterwards. At 1 TH each left a node
+* between two near-open branches, and the transient stopped with a too-small time step at some
+* corners and supplies.
+foreach inductor ldc1p ldc1n ldc2p ldc2n lcm1 lcm2
+  alter $inductor = 1n
+end
 save v(cm1) v(cm2) v(vbcm) v(o1p) v(o1n) v(o2p) v(o2n) v(vcmo) v(vdd)
 tran 50n 172u
 delete all
@@ -143,6 +150,9 @@ alter vrst dc = 0
 alter vrstb dc = supply
 foreach resistor rbreak1p rbreak1n rbreak2p rbreak2n rbreakcm1 rbreakcm2
   alter $resistor = 1
+end
+foreach inductor ldc1p ldc1n ldc2p ldc2n lcm1 lcm2
+  alter $inductor = 1e12
 end
 
 * dc holds

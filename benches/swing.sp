@@ -5,7 +5,7 @@ AALF output range of each OTA with its integrator loads
 .control
 * output range
 * One input is swept with cmfb held at the clocked CMFB's level. Each side's range is the excursion from
-* its operating point over which its own incremental gain d(out)/d(in) stays within 6 dB of its peak.
+* its operating point over which its own incremental gain d(out)/d(in) stays at 1000 (60 dB) or more.
 * Each side is read in both directions.
 foreach ota 1 2
   dc vdrive{$ota} -1.5m 1.5m 0.5u

@@ -1,22 +1,23 @@
 .subckt aalf_ota vdd vss inp inn outp outn cmfb vbp vbpc vbnc vbn
 
 * tail and input pair
-* fingers of 4u/2u match the bias replica at 0.25 uA each; W/L of 32 keeps the tail saturated at 1.08 V, slow and cold
-xtail tail vbp vdd vdd sg13_lv_pmos w=64u l=2u ng=16 as=10.9p ad=10.9p ps=86u pd=86u
+* fingers of 4u/2u match the bias replica at 0.25 uA each. The pair takes 6 uA against 2 uA in each
+* cascode branch, because its gm sets how far each output can rise at 1.08 V, fast and hot, before the
+* side's gain falls to 60 dB.
+xtail tail vbp vdd vdd sg13_lv_pmos w=96u l=2u ng=24 as=16.3p ad=16.3p ps=129u pd=129u
 * 80 um2 each for low 1/f noise and offset, weak inversion for gm/I
 xinp foldn inp tail tail sg13_lv_pmos w=40u l=2u ng=8 as=6.8p ad=6.8p ps=43.4u pd=43.4u
 xinn foldp inn tail tail sg13_lv_pmos w=40u l=2u ng=8 as=6.8p ad=6.8p ps=43.4u pd=43.4u
 
 * folding sinks
 * long fingers in moderate inversion keep their gm, and so their 1/f noise at the input, low.
-* 16 replica fingers of 1u/7u
-xfoldp foldp vbn vss vss sg13_lv_nmos w=16u l=7u ng=16 as=2.72p ad=2.72p ps=22.1u pd=22.1u
-xfoldn foldn vbn vss vss sg13_lv_nmos w=16u l=7u ng=16 as=2.72p ad=2.72p ps=22.1u pd=22.1u
+* 20 replica fingers of 1u/7u, half the tail current plus a cascode branch
+xfoldp foldp vbn vss vss sg13_lv_nmos w=20u l=7u ng=20 as=3.4p ad=3.4p ps=27.6u pd=27.6u
+xfoldn foldn vbn vss vss sg13_lv_nmos w=20u l=7u ng=20 as=3.4p ad=3.4p ps=27.6u pd=27.6u
 
 * cascodes
 * the nmos cascodes are gain-boosted because sg13_lv_nmos gives gm/gds of only about 30.
-* The pmos cascodes are 2 um long so that each side keeps 60 dB of gain 165 mV above the common mode at
-* 1.08 V, fast and hot.
+* The pmos cascodes are 2 um long for their gm/gds near the upward edge of the output range.
 xcasnp outp casgatep foldp vss sg13_lv_nmos w=16u l=1u ng=8 as=2.72p ad=2.72p ps=26.7u pd=26.7u
 xcasnn outn casgaten foldn vss sg13_lv_nmos w=16u l=1u ng=8 as=2.72p ad=2.72p ps=26.7u pd=26.7u
 xcaspp outp vbpc topp vdd sg13_lv_pmos w=16u l=2u ng=8 as=2.72p ad=2.72p ps=26.7u pd=26.7u

@@ -123,8 +123,8 @@ Output range at 1.08 V, fast and hot
    (32u/1u) read less range (152 mV), because the edge is set by the cascode's gain and not its vdss.
    2 um long cascodes gave 168 mV with a 1 um replica in the bias, but that replica left the top PMOS
    with 38 mV at ss_cold. With the replica matched (4u/2u) the upward range at ff_hot, 1.08 V is
-   160 to 161 mV, short of the 165 mV that v1 needs, and the rows stand on signoff/pending. A vbpc level
-   that grows more slowly than kT/q, or gain-boosted pmos cascodes, would close it.
+   160 to 161 mV, short of the 165 mV that v1 needs. The third attempt, a new current split, is
+   described under 'Upward range from the current split' below.
 
 Transient aborted with 32u/2u pmos cascodes
    With 32u/2u pmos cascodes the CMFB transient of the stability, swing and saturation benches stopped
@@ -151,6 +151,59 @@ Output common mode after the headroom changes
    -6.3 mV at ff_hot, 1.08 V. The replica's vds is its vsg and not the top sources' 0.2 V, which moves
    vbcm by a few mV. Settling and start-up are unchanged (startup bench, tt, 84.4 us). Noise rose from
    45.9 to 47.0 uVrms at tt with the wider top sources (noise bench, signoff sim, schematic).
+
+Upward range from the current split
+   Near the upward edge at ff_hot, 1.08 V each side's gain falls by about 0.21 dB per mV of output, as
+   the pmos cascode's gm/gds falls with its vds, so each dB of gain ahead of the edge moves it out by
+   about 5 mV, wherever the top sources' level sits. The third attempt therefore raised the input pair's
+   gm and left the output branch alone. The tail has 24 fingers (6 uA at tt) and each folding sink 20
+   (5 uA), so each cascode branch still carries 2 uA at its old current density, and vbpc, vbcm and
+   every replica are unchanged. The pair's gm rose from 49.0 to 66.6 uS at tt and the peak gain at
+   ff_hot, 1.08 V from 77.5 to 78.4 dB. Both swing rows are now met with about 5 mV to spare. The
+   figures below come from signoff sim on the schematic (2026-12-25), each bench at the corners shown.
+   The unchanged circuit's stability and saturation runs at tt and ff_hot were made with the bench fix
+   of the next note, because the unchanged bench stopped at tt.
+
+   =========================================  ============  ============  ============
+   figure, before and after                   tt            ss_cold       ff_hot
+   =========================================  ============  ============  ============
+   OTA1 output range per side at 1.08 V (mV)  255.6, 263.3  312.9, 300.3  160.9, 171.6
+   OTA2 output range per side at 1.08 V (mV)  255.4, 263.6  313.4, 302.9  160.6, 170.4
+   smallest saturation margin (mV)            76.1, 76.1    58.2, 58.2    101.0, 101.0
+   the same at 1.08 V                         69.2, 69.2    58.2, 58.2    83.7, 83.7
+   the same at 1.32 V                         82.5, 82.5    91.1, 91.1    101.0, 101.0
+   OTA1 differential phase margin (deg)       83.2, 81.4    84.9, 83.3    81.0, 78.8
+   OTA2 differential phase margin (deg)       85.8, 84.7    86.7, 85.7    84.6, 83.3
+   CMFB1 phase margin (deg)                   85.6, 87.2    86.5, 88.1    84.9, 86.6
+   CMFB2 phase margin (deg)                   88.5, 90.0    88.8, 90.3    88.4, 90.0
+   weaker boost loop of OTA1 (deg)            72.6, 72.4    73.1, 72.9    71.3, 71.1
+   weaker boost loop of OTA2 (deg)            72.6, 72.5    73.2, 73.0    71.4, 71.2
+   OTA1 settling to 0.01 % (us)               0.34, 0.26    0.50, 0.37    0.22, 0.17
+   OTA2 settling to 0.01 % (us)               0.47, 0.35    0.69, 0.51    0.30, 0.23
+   input noise estimate (uVrms)               47.0, 44.5
+   OTA share of the noise estimate (uVrms)    30.4, 26.4
+   load bench supply current, .op (uA)        20.9, 25.0
+   =========================================  ============  ============  ============
+
+   The smallest margin at ss_cold is shared by the top sources (58.2 mV) and the folding sinks
+   (58.2 mV), which keep their current density. The supply current of the whole filter was not rerun,
+   because the current bench is a whole-filter transient. The load bench, which holds the bias, both
+   OTAs and both CMFBs, draws 4.1 uA more, so the filter should read about 25.7 uA at tt against 36.
+   Each OTA now takes about 10 uA, against the 8 uA of the plan's current budget. Offset, ripple and the
+   step rows were not rerun.
+
+Clocked CMFB transient of the OTA load bench stopped
+   The transient that sets the operating point of the stability, swing and saturation benches stopped
+   with a too-small time step at tt, 1.32 V (at 7.8 ps, node p1) once the tail was widened, and on the
+   unchanged circuit at tt, 1.2 V (3.9 us, node breakcm1, stability bench). rshunt = 1e13 moved the
+   stop to ss_cold (35.2 us), and a 10 ns largest step as well to 144.6 us. Each 1 TH break, with its
+   1e18 ohm resistor, left a node joined to the circuit only by two near-open branches, and those
+   transients took 4.7 to 8.7 Newton iterations a time point. Fix: the breaks are altered to 1 nH for
+   the transient and back to 1 TH for the analyses that follow. The whole 172 us transient at ss_cold
+   then took 2.3 iterations a point and 7.7 s (18.7 s with the 10 ns step, in a scratch copy of the
+   deck), every corner and supply has run since, and the settled common modes agree within 20 uV with
+   the earlier runs that went through. Whether this also explains the stop with 32u/2u pmos cascodes
+   (above) was not tried.
 
 Phases and divider
 ------------------
