@@ -24,6 +24,22 @@ rholdb holdbsource holdb 10k
 xholdp xrestart.refp holdb vdds vdds sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xholdn xrestart.refn hold 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
+* steady supply, start-up disabled
+* a third bias, held and released with the restart instance, whose kick node a bench switch ties to vss.
+* xkick stays in place and off, so only leakage can take this one out of the zero-current state.
+vwithoutsupply vdds vddwithout 0
+xwithoutkick vddwithout 0 vbpw vbpcw vbncw vbnw vbcmw vcmow vcmiw aalf_bias
+xholdpw xwithoutkick.refp holdb vdds vdds sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xholdnw xwithoutkick.refn hold 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xdisable xwithoutkick.kick vdds 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xotaload5 vdds 0 vcmiw vcmiw outp5 outn5 vbcmw vbpw vbpcw vbncw vbnw aalf_ota
+xotaload6 vdds 0 vcmiw vcmiw outp6 outn6 vbcmw vbpw vbpcw vbncw vbnw aalf_ota
+.save v(xwithoutkick.degen) v(xwithoutkick.kick)
+
+* With this instance in the deck the operating point at ss_cold failed at the default 100 iterations and
+* fell back to a transient one, which left vcmo and vcmi of the filter 0.12 and 0.18 V high. 1000 serve.
+.option itl1=1000
+
 * loads
 * the bias nodes feed two OTAs and two CMFBs in the filter, whose gates are their load
 xotaload1 vdd 0 vcmi vcmi outp1 outn1 vbcm vbp vbpc vbnc vbn aalf_ota
@@ -73,6 +89,26 @@ meas tran irestartfinal avg irestart from=380u to=400u
 let restarterror = abs(irestart - irestartfinal)/irestartfinal
 meas tran restart when restarterror=0.05 cross=last
 meas tran kickfinal avg v(xrestart.kick) from=380u to=400u
+
+* restart without the start-up device
+* The zero-current state is left only if the loop gain at low current exceeds one. The restart time is
+* printed only once the current has reached 90 % of the restart instance's, or the meas would void the run.
+let iwithout = v(xwithoutkick.degen)
+meas tran iwithoutstart find iwithout at=19u
+meas tran iwithoutfinal avg iwithout from=380u to=400u
+meas tran kickwithout avg v(xwithoutkick.kick) from=380u to=400u
+let restart_without_kick_from_pct = 100*iwithoutstart/irestartfinal
+let restart_without_kick_ratio = iwithoutfinal/irestartfinal
+let kick_without_mv = kickwithout*1e3
+echo "restart_without_kick_from_pct = $&restart_without_kick_from_pct"
+echo "restart_without_kick_ratio = $&restart_without_kick_ratio"
+echo "kick_without_mv = $&kick_without_mv"
+if restart_without_kick_ratio > 0.9
+  let withouterror = abs(iwithout - iwithoutfinal)/iwithoutfinal
+  meas tran restartwithout when withouterror=0.05 cross=last
+  let restart_without_kick_us = (restartwithout - 20u)*1e6
+  echo "restart_without_kick_us = $&restart_without_kick_us"
+end
 
 * output common mode after reset release
 * reset holds it near vdd/2, so it settles to its own final offset, here to within 10 % of that step or

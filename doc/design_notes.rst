@@ -189,8 +189,10 @@ Upward range from the current split
    (58.2 mV), which keep their current density. The supply current of the whole filter was not rerun,
    because the current bench is a whole-filter transient. The load bench, which holds the bias, both
    OTAs and both CMFBs, draws 4.1 uA more, so the filter should read about 25.7 uA at tt against 36.
-   Each OTA now takes about 10 uA, against the 8 uA of the plan's current budget. Offset, ripple and the
-   step rows were not rerun.
+   Each OTA now takes about 10 uA, against the 8 uA of the plan's current budget. The startup bench
+   reads the output common mode in reset 2.2, -2.7 and 9.0 mV from vcmo at tt, ss_cold and ff_hot
+   (0.97, -2.9 and 6.4 mV before), the references in reset within 0.22 mV as before, and the same bias
+   settling (84.4, 86.8 and 83.0 us). Offset, ripple and the step rows were not rerun.
 
 Clocked CMFB transient of the OTA load bench stopped
    The transient that sets the operating point of the stability, swing and saturation benches stopped
@@ -204,6 +206,42 @@ Clocked CMFB transient of the OTA load bench stopped
    deck), every corner and supply has run since, and the settled common modes agree within 20 uV with
    the earlier runs that went through. Whether this also explains the stop with 32u/2u pmos cascodes
    (above) was not tried.
+
+Start-up without the kick
+   The beta multiplier leaves zero current by itself. At low current the drop on its degeneration is
+   negligible, so xrefn2, eight times as wide as xrefn1 at the same gate voltage, returns several times
+   the current that the pmos mirror feeds xrefn1. A scratch deck of the beta multiplier opened at xrefp1
+   (a current source into xrefn1, not kept) read an incremental loop gain of 11.7 at tt, 12.6 to 13.4
+   at ss_cold and 5.2 to 5.8 at ff_hot between 1 and 100 pA, falling through one between 10 and 200 nA,
+   below the operating current. Zero current is therefore an unstable equilibrium, and the leakage of
+   the held devices is enough to leave it. The startup bench now holds a third bias, whose kick node a
+   bench switch ties to vss (kick 0.01 to 0.08 mV), and releases it with the restart instance. The
+   figures below are from the startup bench (signoff sim, schematic, 2026-12-25). The held current is
+   read 1 us before release, as a share of the final current. The bench's 1e13 ohm shunts add at most
+   0.1 pA to a node, against the 64 pA held at ss_cold.
+
+   =======  ===========================  ==============================  ============
+   corner   restart with kick (us)       restart without kick (us)       held current
+   =======  ===========================  ==============================  ============
+   tt       0.84                         5.38                            1.5 %
+   ss_cold  0.78                         249.0                           0.044 %
+   ff_hot   0.96                         1.19                            15.9 %
+   =======  ===========================  ==============================  ============
+
+   No zero-current state holds without the start-up device, but the device bounds the start time.
+   Without it the time follows the leakage, from 1.2 us hot to 249 us cold, which is longer than the
+   200 us that the plan allows the start-up from a supply ramp. The earlier 76 us at ss_cold was not
+   reproduced, and a scratch copy of the deck without the filter read 231.6 us there. The figure is
+   printed as restart_without_kick_us with no row, because it describes a circuit that is not built.
+
+Startup bench operating point lost at ss_cold
+   With the third bias in the deck, the operating point at ss_cold failed gmin and source stepping and
+   fell back to a transient one, which left the filter's vcmo and vcmi 0.12 and 0.18 V high. They
+   decayed through the reset-switched capacitors over tens of microseconds, so the reset rows read
+   60.6, 88.1 and -68.5 mV. The operating point converged without the third bias's OTA loads, and
+   without its kick switch, so it was only just failing. Fix: itl1 = 1000 in the bench, with which
+   dynamic gmin stepping converges at all three corners and the reset rows read as before (2.2, -2.7
+   and 9.0 mV on the outputs at tt, ss_cold and ff_hot).
 
 Phases and divider
 ------------------

@@ -137,7 +137,7 @@ the fitted response on the unit circle.
 | noise | input_uvrms: labelled estimate from OTA .noise, prefilter .noise and kT/C |
 | current | idd_ua: mean VDD current in range A |
 | stability | differential and common-mode loop phase margins of both OTAs |
-| startup | settle_us of the bias from a 100 us ramp, and restart from a held zero state |
+| startup | settle_us of the bias from a 100 us ramp, and restart from a held zero state with and without its start-up device |
 | settle | each OTA's transfer settling to 0.01 % |
 | phases | non-overlap, early lead, edges and p1 width through the divider and kit buffer |
 
