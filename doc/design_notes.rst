@@ -240,8 +240,8 @@ Startup bench operating point lost at ss_cold
    decayed through the reset-switched capacitors over tens of microseconds, so the reset rows read
    60.6, 88.1 and -68.5 mV. The operating point converged without the third bias's OTA loads, and
    without its kick switch, so it was only just failing. Fix: itl1 = 1000 in the bench, with which
-   dynamic gmin stepping converges at all three corners and the reset rows read as before (2.2, -2.7
-   and 9.0 mV on the outputs at tt, ss_cold and ff_hot).
+   dynamic gmin stepping converges at all three corners and the reset rows are met again (outputs 2.2,
+   -2.7 and 9.0 mV from vcmo at tt, ss_cold and ff_hot).
 
 Phases and divider
 ------------------
