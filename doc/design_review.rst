@@ -147,9 +147,10 @@ would. Each finding is fixed at its cause. The last column names the row, test o
      - At ff, 85 C and 1.08 V the amplifier output reached only +0.14 V per side, against the +-0.165 V
        that v1 needs.
      - serious
-     - Weak-inversion top sources, longer cascodes and diode replicas in the bias (design notes).
-       The upward range is now 160 mV there, still short of 165 mV.
-     - Rows swing_ota1 and swing_ota2 at 1.08 V, every corner; listed on signoff/pending until met.
+     - Weak-inversion top sources, longer cascodes and diode replicas in the bias, which reached 160 mV,
+       then the input pair at 6 uA against 2 uA a cascode branch (three attempts in the design notes).
+       The upward range is now 170 to 172 mV at ff_hot and 1.08 V.
+     - Rows swing_ota1 and swing_ota2 at 1.08 V, every corner, and the saturation rows.
    * - F4
      - Devices at the edge of triode: vds - vdsat of 2 to 34 mV on the top sources, boost inputs,
        folding sinks and a bias replica over the corners.
@@ -189,8 +190,11 @@ would. Each finding is fixed at its cause. The last column names the row, test o
    * - F9
      - The start-up device was not shown to be needed.
      - moderate
-     - See the design notes on the bias start-up.
-     - The startup bench.
+     - No circuit change. The beta multiplier's loop gain at picoampere currents is 5 to 13, so zero
+       current is an unstable equilibrium that leakage leaves, but without the start-up device that
+       takes 1.2 to 249 us (ss_cold), against 0.8 to 1.0 us with it.
+     - The startup bench: a third bias with its start-up device held off prints
+       restart_without_kick_us beside restart_us at every corner.
    * - F10
      - Binary junk in a record gave a traceback, TEMP=abc read as out of range, CORNER=ss was not
        explained, and make help was missing.
