@@ -337,6 +337,26 @@ Charge-gain operating point
    ngspice's transient fallback. Cause: every phase was low at t = 0, so the plates had no DC path. Fix:
    p1 and p1e start high.
 
+Offset from wiring that was not mirrored
+   With the drawn array in the whole filter, the offset bench without mismatch read 0.85 mV at tt,
+   0.53 mV at ss_cold and 1.46 mV at ff_hot against a limit of 0.3 mV (offset_floor, signoff sim,
+   2026-12-25), where the schematic reads 0.0000 mV. Cause: the two sides were wired differently. Rows of
+   CA belonged to one side each, the outer rows next to the dummy ring were side p, the switches sat in
+   one row in netlist order, and each track ran the full width. The extracted netlist held 75.3 fF from
+   sump to vss against 45.5 fF from sumn, 0.17 fF from p1e to bp against 0.02 fF to bn, and 0.15 fF from
+   rst to sump against 0.02 fF to sumn. A clock line that couples 0.1 fF more onto one side's floating
+   plate moves 0.12 fC a clock, about 0.6 mV at the output. Fix: side n is drawn as the mirror image of
+   side p about the array's vertical centre line, PCells included. Every row but the centre row is half
+   p and half n, alternating from row to row. The switches of side p and their tracks sit in the left
+   half and their twins in the right half at the same heights, the shorting switches straddle the line,
+   and the summing-node tracks and the v1 lines swap halves at the line through a one-layer bridge. The
+   extracted pairs of mirrored couplings to the phase lines now agree to the netlist's printed digits, the
+   largest difference of any mirrored pair is 0.03 fF (sump and sumn to vss, 67.3 fF each), and the
+   offset read -0.0014 mV at tt, -0.0017 mV at ss_cold and -0.0017 mV at ff_hot (offset_floor,
+   2026-12-25). The wiring
+   capacitance rose from 1527 to 1658 fF, mostly between sump and sumn (112 to 177 fF), where it does
+   not move charge, and the extracted charge gain fell by 0.08 %, from 0.99824 to 0.99746 at tt.
+
 Tool facts
 ----------
 

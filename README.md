@@ -155,13 +155,21 @@ build/gds/aalf_int1_array.gds, which is not committed. doc/aalf_int1_array.png s
 (`make layout-image`).
 
 The 234 active units form 13 rows of 18, inside a ring of 66 dummy units whose plates are tied to vss.
-Each row of CA units belongs to one side, and the rows come in pairs mirrored about the centre row, so
-both sides' centroids lie on the centre row. The centre row holds Cfbp, Cinp, Cinn and Cfbn in its
-middle, with 7 units of CA p to their left and 7 of CA n to their right. This puts the two CA centroids
-0.67 of a pitch (9.4 um) apart along the rows. Top plates of a row are joined on TopMetal1 and reach the
-summing-node straps on TopMetal2, bottom plates are joined on Metal5 and reach the v1 straps on Metal4.
-The switches sit in one row below the array, and each of their nets has its own Metal3 track, ordered
-so that fixed levels separate the summing-side and input plates from the switched nets.
+Side n is drawn as the mirror image of side p about the array's vertical centre line. Every row but the
+centre row holds nine CA units of one side in its left half and nine of the other side in its right
+half, and the halves alternate from row to row, so both sides have the same row centroid. The centre row
+holds Cfbp, Cinp, Cinn and Cfbn in its middle, with 7 units of CA p to their left and 7 of CA n to their
+right. This puts the two CA centroids 0.67 of a pitch (9.4 um) apart along the rows. Top plates of each
+half row are joined on TopMetal1 and reach the summing-node straps on TopMetal2 over the outer columns,
+and bottom plates are joined on Metal5 and reach the v1 straps on Metal4, which meet above the array.
+
+The switches of side p sit left of the centre line in two rows below the array, NMOS above and PMOS in an
+n-well below them, with their mirror images to the right. The two shorting switches between ainp and ainn
+straddle the line. Each net of side p has its own Metal3 track in the left half, level with its twin's
+track in the right half. Phase lines and fixed levels span both halves, and the fixed levels separate the
+summing-side and input plates from the switched nets. The two summing-node tracks and the two v1 lines
+swap places at the centre line, where one net of each pair bridges the other on the next metal layer.
+These two bridges are the only wiring that is not mirrored.
 
 `make layout` runs the script, the kit's KLayout DRC decks on one thread, and LVS and capacitance
 extraction through `signoff run signoff/aalf_int1_array.toml --only lvs,pex`, then prints the area and
@@ -176,17 +184,21 @@ bench (benches/int1_array_charge.sp). LVS merges parallel capacitors and compare
 
 | figure | value |
 |---|---|
-| area | 68059 um2 (278.7 by 244.2 um) |
-| wiring capacitance | 1527 fF |
+| area | 70065 um2 (278.7 by 251.4 um) |
+| wiring capacitance | 1658 fF |
 | DRC, LVS | 0 violations, match |
-| charge gain at tt, ss_cold, ff_hot (extracted, limit 0.99 to 1.01) | 0.99824, 0.99836, 0.99806 |
+| charge gain at tt, ss_cold, ff_hot (extracted, limit 0.99 to 1.01) | 0.99746, 0.99770, 0.99722 |
 | charge gain on the schematic at the same corners | 0.99992, 0.9999, 0.99994 |
+| largest difference of mirrored couplings, phase lines / any net | 0 at the netlist's printed digits / 0.03 fF |
+| offset without mismatch at tt, ss_cold, ff_hot (limit -0.3 to 0.3 mV) | -0.0014, -0.0017, -0.0017 mV |
 
-The figures come from `signoff run signoff/aalf_int1_array.toml` on 2026-12-25 (SIGNOFF PASS, 20 s on
-8 cores with the planted fault) and from `signoff sim ... --schematic` for the schematic row. The
-extracted array reads 0.18 % low, mostly because its netlist adds 1.8 fF between the plates of each CA
-unit and about 1.2 fF between those of each input or feedback unit. Whole-filter benches still simulate
-the schematic of the array.
+The array's figures come from `signoff run signoff/aalf_int1_array.toml` on 2026-12-25 (SIGNOFF PASS, 10 s
+on 8 cores with the planted fault), from `signoff sim ... --schematic` for the schematic row, and from
+its extracted netlist for the couplings. The offset comes from `signoff sim signoff/aalf.toml offset_floor`
+at each corner on 2026-12-25, with the extracted array in the whole filter. The extracted array's
+charge gain reads 0.25 % low, partly because its netlist adds about 1.7 fF between the plates of each CA
+unit and about 1.1 fF between those of each input or feedback unit. Whole-filter benches simulate the
+extracted array.
 
 ## Benches
 
