@@ -13,7 +13,7 @@ corner_name_tt := tt
 corner_name_ss := ss_cold
 corner_name_ff := ff_hot
 
-.PHONY: all help check-variables setup rtl sim test signoff mc crossings layout layout-gds layout-image model clean
+.PHONY: all help check-variables setup rtl sim test signoff mc crossings layout layout-gds layout-image kit-rules model clean
 
 all: rtl test
 
@@ -104,7 +104,7 @@ build/gds/$(ARRAY).gds: layout/$(ARRAY).py
 	@mkdir -p build/gds
 	klayout -zz -r layout/$(ARRAY).py
 
-layout: layout-gds
+layout: setup layout-gds
 	@mkdir -p build/drc
 	@rm -f build/drc/*
 	@start=$$(date +%s); \
@@ -117,8 +117,13 @@ layout: layout-gds
 	count=$$($(PYTHON) -c "$$COUNT_VIOLATIONS" build/drc/*.lyrdb) || exit 1; \
 	echo "drc: $$count violations in $$(( $$(date +%s) - start )) s, reports in build/drc"; \
 	[ "$$count" = 0 ]
+	$(PYTHON) tools/kit_rules.py build/gds/$(ARRAY).gds $(ARRAY)
 	signoff run $(ARRAY_CONFIG) --only lvs,pex
 	@$(PYTHON) -c "$$PRINT_FIGURES" build/signoff/$(ARRAY)/report.json $(ARRAY)
+
+# LU.b and the wide-line spacing rules, measured by the project's own script
+kit-rules: setup layout-gds
+	$(PYTHON) tools/kit_rules.py build/gds/$(ARRAY).gds $(ARRAY)
 
 layout-image: layout-gds
 	klayout -zz -r layout/$(ARRAY)_image.py

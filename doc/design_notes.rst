@@ -404,3 +404,34 @@ Tool facts
   (ihp-sg13g2.drc flat, then sg13g2_maximal.drc), and signoff's LVS and capacitance extraction take about
   1 s each. A topmetal1 bridge between two units of one net across the 2.5 um gap between their MIMs
   passes MIM.e.
+
+Kit rule script
+---------------
+
+tools/kit_rules.py measures LU.b and the wide-line spacing rules (M1.e, M1.f, Mn.e, Mn.f, TM2.bR) on a
+GDS. Its cases in tests/cases/kit_rules were also run through the kit's ihp-sg13g2.drc deck (flat, one
+thread, 2026-12-25) to compare the two.
+
+Two wide lines facing each other were missed
+   The first version checked every line against the parts of its layer wider than the rule's width, as
+   the kit's deck does, and found nothing between two 0.31 um Metal1 lines 0.215 um apart. Cause: each
+   wide part's edge lies on its own line's edge, and KLayout's shielding counts that coincident edge as a
+   shape between the two lines. Fix: the wide parts are also checked for space among themselves. The
+   kit's deck misses this case too (M1.e, the case m1_both_wide_space_0p215).
+
+LU.b judged by whole areas in the kit's deck
+   The kit's deck flags an n+ area only when no part of it lies within the grown ties, so it passed an
+   n+ strip whose far end lies 20.005 um from its tie and an n+ square whose far corner lies 20.004 um
+   away diagonally. The script grows each tie by a 20 um circle and flags every part outside, so it
+   fails both. A 0.5 um square first placed with its near corner 19.997 um from the tie was flagged too,
+   because its far corner lay beyond 20 um; the legal case now places the far corner there.
+
+Cases off the manufacturing grid
+   The first cases used 1 nm steps (0.219 um spaces), which the kit's deck also reported as off-grid
+   Metal1. Fix: every case coordinate lies on the 5 nm grid, so each violating case breaks one kit rule
+   only.
+
+Reach of a tie
+   The 20 um circle is a 512-gon that circumscribes it, with its corners rounded outwards to the 1 nm
+   database grid, so the reach is at most 2 nm long and never short. A place printed for LU.b can lie
+   1 nm beyond the exact 20 um.
