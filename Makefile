@@ -40,6 +40,7 @@ help:
 	@echo "  make layout    draws the first-integrator array, runs the kit's DRC, LVS and extraction,"
 	@echo "                 prints its area and wiring capacitance (about 15 s)"
 	@echo "  make layout-image   redraws doc/aalf_int1_array.png from the drawn array"
+	@echo "  make kit-rules the project's own check of LU.b and the wide-line spacings on the drawn array"
 	@echo "  make model     not built yet"
 	@echo "variables of make sim:"
 	@echo "  RANGE=A|B      filter range (default A)"
