@@ -17,4 +17,6 @@ for crossing in $crossings; do
     > "$out/$crossing.log" 2>&1 || status=1
 done
 python3 tools/rows_table.py crossings/header.md "$out" $crossings > crossings/results.md
+printf '\nRun on commit %s, %s.\n' "$(git rev-parse --short HEAD 2>/dev/null || echo 'not in git')" \
+  "$(date -u +%Y-%m-%d)" >> crossings/results.md
 exit $status

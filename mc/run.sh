@@ -15,6 +15,7 @@ case "$range" in
   *) echo "mc: RANGE must be A or B" >&2; exit 2 ;;
 esac
 
+commit=$(git rev-parse --short HEAD 2>/dev/null || echo "not in git")
 rm -rf "$out"
 mkdir -p "$out"
 status=0
@@ -37,6 +38,7 @@ for sweep in $sweeps; do
     runs="$runs $run"
     remaining=$(echo "$remaining" | sed "s/ $run\b//")
     python3 tools/rows_table.py "mc/header_$range.md" "$out" $runs > "mc/results_$range.md"
+    printf '\nRun on commit %s, %s.\n' "$commit" "$(date -u +%Y-%m-%d)" >> "mc/results_$range.md"
     if [ -n "${remaining// /}" ]; then
       printf '\nNot run yet:%s\n' "$remaining" >> "mc/results_$range.md"
     fi
