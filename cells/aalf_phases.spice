@@ -1,7 +1,7 @@
 .subckt aalf_phases clkf p1 p1b p1e p1eb p2 p2b p2e p2eb vdd vss
 
 * lead delay, clkf to d1
-* each stage is a weak inverter into a 150 fF unit, about 5 ns with 5 to 8 ns edges. Slower
+* each stage is a weak inverter into a 150 fF unit, about 5.4 ns with 6 to 12 ns edges. Slower
 * ramps into a sense stage stalled the whole-filter transient at reltol 1e-3.
 xlead1_n lead1 clkf vss vss sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; 21 ns of lead at tt, 17 at ff_hot, 29 at ss_cold
 xlead1_p lead1 clkf vdd vdd sg13_lv_pmos w=0.8u l=1u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u

@@ -311,7 +311,7 @@ Ramp and sense delays stalled the whole-filter transient
      generator, not the switch network or the drivers, is what stalls the solver.
 
    Fix: each delay is a chain of weak inverters (0.3u/1u and 0.8u/1u), each into a 10 um unit, so every
-   stage sees an edge of a few ns and no slow ramp is left. Eight and sixteen stages of 6 um units ran
+   stage sees an edge of 6 to 12 ns (ff_hot to ss_cold, 10 to 90 %) and no slow ramp is left. Eight and sixteen stages of 6 um units ran
    0.5 ms at tt, ss_cold and ff_hot, four and eight stages of 10 um units ran 0.5 ms at tt and ss_cold,
    and two and four stages of 16 um units, with slower edges, stopped at ss_cold. The design uses four and
    eight stages of 10 um units, which then ran whole records with no stop: step_a at tt, ss_cold and

@@ -226,7 +226,8 @@ calculations and short scratch simulations of single stages and of one amplifier
        six-transistor Schmitt trigger stopped with a too-small step at ss_cold, gear, reltol 1e-3, as
        its ramp crossed the threshold.
      - serious
-     - No ramp is sensed at all. Each delay is a chain of weak inverters with 5 to 8 ns edges.
+     - Each delay is a chain of weak inverters whose stages switch in about 5.4 ns at tt, with edges of
+       6 to 12 ns from ff_hot to ss_cold, so no slow ramp is sensed.
      - The step, ripple and startup runs at every corner, which must not stop early.
    * - P2
      - The 2.5 min figure of the pulse stand-in left out the generator's own devices, so T would be at

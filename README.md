@@ -79,7 +79,7 @@ The phase generator is open loop. Two chains of weak inverters, each stage loadi
 delay clkf to d1 (the early-phase lead, 21 ns at tt) and d1 to d2 (the non-overlap, 46 ns at tt), and four
 static gates form p1e = clkf and d2, p1 = d1 and d2, p2e = not clkf and not d2, p2 = not d1 and not d2.
 Every phase-1 line needs d2 high and every phase-2 line needs d2 low, so no clkf pulse, however short or
-late, can make the two sets overlap. Every stage sees an edge of a few ns, never a slow ramp, which is what
+late, can make the two sets overlap. Every stage sees an edge of 6 to 12 ns, never a slow ramp, which is what
 lets the whole filter run at gear, reltol 1e-3.
 
 An analog reset from rst_n through kit inverters ties the summing nodes to vcmi, each OTA's outputs to a
