@@ -448,6 +448,19 @@ Offset from wiring that was not mirrored
    capacitance rose from 1527 to 1658 fF, mostly between sump and sumn (112 to 177 fF), where it does
    not move charge, and the extracted charge gain fell by 0.08 %, from 0.99824 to 0.99746 at tt.
 
+Mismatch sweeps
+---------------
+
+Phase margins with mismatch not measured
+   make mc RANGE=A ran the stability bench with 10 mismatch samples at each corner (commit c51ec71,
+   2026-12-25), and every sample failed with 'not negative feedback' (loop phase 107 deg at tt, -125 deg at
+   ss_cold, -168 deg at ff_hot at the lowest frequency). Cause: the bench holds each summing node at vcmi
+   through a 1 TH inductor, which leaves the differential loop open at DC, so a mismatch offset times the
+   open-loop gain rails the outputs and the loop is probed at a wrong operating point. Without mismatch
+   both halves are alike and the outputs stay put. Not fixed yet: the DC hold must close the differential
+   loop, or a bench source must trim the input offset by bisection as the fixture already trims the
+   common mode. Listed on signoff/pending under mc.
+
 Tool facts
 ----------
 
