@@ -13,103 +13,105 @@ Each block's shortest bench ran once at each crossing of the specification's ran
 
 | row | run | verdict | figure |
 |---|---|---|---|
-| noise | ss_cold | met | 44.068 uVrms (at most 60) |
-| ota1_stability | ss_cold | met | 84.91 deg (at least 60) |
-| ota2_stability | ss_cold | met | 86.67 deg (at least 60) |
-| cmfb1_stability | ss_cold | met | 86.53 deg (at least 45) |
-| cmfb2_stability | ss_cold | met | 88.77 deg (at least 45) |
+| noise | ss_cold | met | 48.031 uVrms (at most 60) |
+| ota1_stability | ss_cold | met | 83.33 deg (at least 60) |
+| ota2_stability | ss_cold | met | 85.65 deg (at least 60) |
+| cmfb1_stability | ss_cold | met | 88.07 deg (at least 45) |
+| cmfb2_stability | ss_cold | met | 90.25 deg (at least 45) |
 | bias_startup | ss_cold | met | 86.7634 us (at most 200) |
-| reset_vcmo | ss_cold | met | 0.00391029 mV (at least -5, at most 5) |
-| reset_vcmi | ss_cold | met | 0.00856568 mV (at least -5, at most 5) |
-| reset_outputs | ss_cold | met | -2.92056 mV (at least -20, at most 20) |
+| reset_vcmo | ss_cold | met | 0.00349669 mV (at least -5, at most 5) |
+| reset_vcmi | ss_cold | met | 0.00776704 mV (at least -5, at most 5) |
+| reset_outputs | ss_cold | met | -2.64829 mV (at least -20, at most 20) |
 | phase_nonoverlap | ss_cold | met | 62.2 ns (at least 20, at most 150) |
 | phase_early_lead | ss_cold | met | 29.4 ns (at least 10) |
 | phase_edges | ss_cold | met | 2.72568 ns (at most 20) |
-| settle_ota1 | ss_cold | met | 0.502029 us (at most 3.5) |
-| settle_ota2 | ss_cold | met | 0.69239 us (at most 3.5) |
-| saturation_margin | ss_cold | met | 58.1924 mV (at least 50) |
-| saturation_margin_supply | ss_cold | met | 58.1924 mV (at least 50) at ss_cold vdd=1.08; 2 values from 58.192 to 91.14 |
-| swing_ota1 | ss_cold | met | 312.895 mV (at least 165) at ss_cold vdd=1.08 |
-| swing_ota2 | ss_cold | met | 313.426 mV (at least 165) at ss_cold vdd=1.08 |
-| boost1_stability | ss_cold | met | 73.11 deg (at least 45) |
-| boost2_stability | ss_cold | met | 73.17 deg (at least 45) |
-| noise | ss_cold_high | met | 43.754 uVrms (at most 60) |
-| ota1_stability | ss_cold_high | met | 84.31 deg (at least 60) |
-| ota2_stability | ss_cold_high | met | 86.41 deg (at least 60) |
-| cmfb1_stability | ss_cold_high | met | 85.83 deg (at least 45) |
-| cmfb2_stability | ss_cold_high | met | 88.46 deg (at least 45) |
-| bias_startup | ss_cold_high | met | 94.1008 us (at most 200) |
-| reset_vcmo | ss_cold_high | met | 0.00577201 mV (at least -5, at most 5) |
-| reset_vcmi | ss_cold_high | met | 0.0134153 mV (at least -5, at most 5) |
-| reset_outputs | ss_cold_high | met | 0.0718606 mV (at least -20, at most 20) |
+| settle_ota1 | ss_cold | met | 0.37188 us (at most 3.5) |
+| settle_ota2 | ss_cold | met | 0.505313 us (at most 3.5) |
+| saturation_margin | ss_cold | met | 58.1954 mV (at least 50) |
+| saturation_margin_supply | ss_cold | met | 58.1954 mV (at least 50) at ss_cold vdd=1.08; 2 values from 58.195 to 91.147 |
+| swing_ota1 | ss_cold | met | 300.259 mV (at least 165) at ss_cold vdd=1.08 |
+| swing_ota2 | ss_cold | met | 302.886 mV (at least 165) at ss_cold vdd=1.08 |
+| boost1_stability | ss_cold | met | 72.91 deg (at least 45) |
+| boost2_stability | ss_cold | met | 73 deg (at least 45) |
+| noise | ss_cold_high | met | 47.857 uVrms (at most 60) |
+| ota1_stability | ss_cold_high | met | 82.65 deg (at least 60) |
+| ota2_stability | ss_cold_high | met | 85.37 deg (at least 60) |
+| cmfb1_stability | ss_cold_high | met | 87.32 deg (at least 45) |
+| cmfb2_stability | ss_cold_high | met | 89.87 deg (at least 45) |
+| bias_startup | ss_cold_high | met | 94.1019 us (at most 200) |
+| reset_vcmo | ss_cold_high | met | 0.00511695 mV (at least -5, at most 5) |
+| reset_vcmi | ss_cold_high | met | 0.0121489 mV (at least -5, at most 5) |
+| reset_outputs | ss_cold_high | met | 1.21208 mV (at least -20, at most 20) |
 | phase_nonoverlap | ss_cold_high | met | 43.4 ns (at least 20, at most 150) |
 | phase_early_lead | ss_cold_high | met | 20.28 ns (at least 10) |
 | phase_edges | ss_cold_high | met | 1.74793 ns (at most 20) |
-| settle_ota1 | ss_cold_high | met | 0.42895 us (at most 3.5) |
-| settle_ota2 | ss_cold_high | met | 0.583253 us (at most 3.5) |
-| saturation_margin | ss_cold_high | met | 91.14 mV (at least 50) |
-| saturation_margin_supply | ss_cold_high | met | 58.1924 mV (at least 50) at ss_cold_high vdd=1.08; 2 values from 58.192 to 91.14 |
-| swing_ota1 | ss_cold_high | met | 312.895 mV (at least 165) at ss_cold_high vdd=1.08 |
-| swing_ota2 | ss_cold_high | met | 313.426 mV (at least 165) at ss_cold_high vdd=1.08 |
-| boost1_stability | ss_cold_high | met | 72.39 deg (at least 45) |
-| boost2_stability | ss_cold_high | met | 72.46 deg (at least 45) |
-| noise | ss_cold_bcs | met | 51.935 uVrms (at most 60) |
-| ota1_stability | ss_cold_bcs | met | 82.98 deg (at least 60) |
-| ota2_stability | ss_cold_bcs | met | 85.72 deg (at least 60) |
-| cmfb1_stability | ss_cold_bcs | met | 86.05 deg (at least 45) |
-| cmfb2_stability | ss_cold_bcs | met | 88.87 deg (at least 45) |
+| settle_ota1 | ss_cold_high | met | 0.324455 us (at most 3.5) |
+| settle_ota2 | ss_cold_high | met | 0.430423 us (at most 3.5) |
+| saturation_margin | ss_cold_high | met | 91.1469 mV (at least 50) |
+| saturation_margin_supply | ss_cold_high | met | 58.1954 mV (at least 50) at ss_cold_high vdd=1.08; 2 values from 58.195 to 91.147 |
+| swing_ota1 | ss_cold_high | met | 300.259 mV (at least 165) at ss_cold_high vdd=1.08 |
+| swing_ota2 | ss_cold_high | met | 302.886 mV (at least 165) at ss_cold_high vdd=1.08 |
+| boost1_stability | ss_cold_high | met | 72.21 deg (at least 45) |
+| boost2_stability | ss_cold_high | met | 72.3 deg (at least 45) |
+| noise | ss_cold_bcs | met | 48.919 uVrms (at most 60) |
+| ota1_stability | ss_cold_bcs | met | 81.12 deg (at least 60) |
+| ota2_stability | ss_cold_bcs | met | 84.6 deg (at least 60) |
+| cmfb1_stability | ss_cold_bcs | met | 87.86 deg (at least 45) |
+| cmfb2_stability | ss_cold_bcs | met | 90.59 deg (at least 45) |
 | bias_startup | ss_cold_bcs | met | 87.4908 us (at most 200) |
-| reset_vcmo | ss_cold_bcs | met | 0.00364574 mV (at least -5, at most 5) |
-| reset_vcmi | ss_cold_bcs | met | 0.0072374 mV (at least -5, at most 5) |
-| reset_outputs | ss_cold_bcs | met | -6.17767 mV (at least -20, at most 20) |
+| reset_vcmo | ss_cold_bcs | met | 0.00342074 mV (at least -5, at most 5) |
+| reset_vcmi | ss_cold_bcs | met | 0.00677606 mV (at least -5, at most 5) |
+| reset_outputs | ss_cold_bcs | met | -6.32346 mV (at least -20, at most 20) |
 | phase_nonoverlap | ss_cold_bcs | met | 51.7 ns (at least 20, at most 150) |
 | phase_early_lead | ss_cold_bcs | met | 24.6 ns (at least 10) |
 | phase_edges | ss_cold_bcs | met | 2.31461 ns (at most 20) |
-| settle_ota1 | ss_cold_bcs | met | 0.302842 us (at most 3.5) |
-| settle_ota2 | ss_cold_bcs | met | 0.431233 us (at most 3.5) |
-| saturation_margin | ss_cold_bcs | missed | 49.7754 mV (at least 50) |
-| saturation_margin_supply | ss_cold_bcs | missed | 49.7754 mV (at least 50) at ss_cold_bcs vdd=1.08; 2 values from 49.775 to 62.909, 1 outside |
-| swing_ota1 | ss_cold_bcs | met | 298.798 mV (at least 165) at ss_cold_bcs vdd=1.08 |
-| swing_ota2 | ss_cold_bcs | met | 298.538 mV (at least 165) at ss_cold_bcs vdd=1.08 |
-| boost1_stability | ss_cold_bcs | met | 72.42 deg (at least 45) |
-| boost2_stability | ss_cold_bcs | met | 72.48 deg (at least 45) |
-| noise | ff_hot_low | missed | 60.364 uVrms (at most 60) |
-| ota1_stability | ff_hot_low | met | 81.2 deg (at least 60) |
-| ota2_stability | ff_hot_low | met | 84.68 deg (at least 60) |
-| cmfb1_stability | ff_hot_low | met | 85.41 deg (at least 45) |
-| cmfb2_stability | ff_hot_low | met | 88.64 deg (at least 45) |
-| bias_startup | ff_hot_low | met | 83.7338 us (at most 200) |
-| reset_vcmo | ff_hot_low | met | 0.139527 mV (at least -5, at most 5) |
-| reset_vcmi | ff_hot_low | met | 0.134928 mV (at least -5, at most 5) |
-| reset_outputs | ff_hot_low | met | 3.13239 mV (at least -20, at most 20) |
+| settle_ota1 | ss_cold_bcs | met | 0.233971 us (at most 3.5) |
+| settle_ota2 | ss_cold_bcs | met | 0.32218 us (at most 3.5) |
+| saturation_margin | ss_cold_bcs | missed | 49.7351 mV (at least 50) |
+| saturation_margin_supply | ss_cold_bcs | missed | 49.7351 mV (at least 50) at ss_cold_bcs vdd=1.08; 2 values from 49.735 to 62.918, 1 outside |
+| swing_ota1 | ss_cold_bcs | met | 306.013 mV (at least 165) at ss_cold_bcs vdd=1.08 |
+| swing_ota2 | ss_cold_bcs | met | 306.037 mV (at least 165) at ss_cold_bcs vdd=1.08 |
+| boost1_stability | ss_cold_bcs | met | 72.27 deg (at least 45) |
+| boost2_stability | ss_cold_bcs | met | 72.33 deg (at least 45) |
+| noise | ff_hot_low | met | 57.295 uVrms (at most 60) |
+| ota1_stability | ff_hot_low | met | 79.01 deg (at least 60) |
+| ota2_stability | ff_hot_low | met | 83.36 deg (at least 60) |
+| cmfb1_stability | ff_hot_low | met | 87.21 deg (at least 45) |
+| cmfb2_stability | ff_hot_low | met | 90.34 deg (at least 45) |
+| bias_startup | ff_hot_low | met | 83.7339 us (at most 200) |
+| reset_vcmo | ff_hot_low | met | 0.154327 mV (at least -5, at most 5) |
+| reset_vcmi | ff_hot_low | met | 0.154176 mV (at least -5, at most 5) |
+| reset_outputs | ff_hot_low | met | 4.57653 mV (at least -20, at most 20) |
 | phase_nonoverlap | ff_hot_low | met | 47.6 ns (at least 20, at most 150) |
 | phase_early_lead | ff_hot_low | met | 22 ns (at least 10) |
 | phase_edges | ff_hot_low | met | 1.71265 ns (at most 20) |
-| settle_ota1 | ff_hot_low | met | 0.228786 us (at most 3.5) |
-| settle_ota2 | ff_hot_low | met | 0.313804 us (at most 3.5) |
-| saturation_margin | ff_hot_low | met | 83.6659 mV (at least 50) |
-| saturation_margin_supply | ff_hot_low | met | 83.6659 mV (at least 50) at ff_hot_low vdd=1.08; 2 values from 83.666 to 100.99 |
-| swing_ota1 | ff_hot_low | missed | 160.851 mV (at least 165) at ff_hot_low vdd=1.08 |
-| swing_ota2 | ff_hot_low | missed | 160.641 mV (at least 165) at ff_hot_low vdd=1.08 |
-| boost1_stability | ff_hot_low | met | 71.85 deg (at least 45) |
-| boost2_stability | ff_hot_low | met | 71.94 deg (at least 45) |
-| noise | ff_hot_wcs | met | 59.234 uVrms (at most 60) |
-| ota1_stability | ff_hot_wcs | met | 83.21 deg (at least 60) |
-| ota2_stability | ff_hot_wcs | met | 85.68 deg (at least 60) |
-| cmfb1_stability | ff_hot_wcs | met | 85.29 deg (at least 45) |
-| cmfb2_stability | ff_hot_wcs | met | 88.14 deg (at least 45) |
-| bias_startup | ff_hot_wcs | met | 83.8654 us (at most 200) |
-| reset_vcmo | ff_hot_wcs | met | 0.294021 mV (at least -5, at most 5) |
-| reset_vcmi | ff_hot_wcs | met | 0.310484 mV (at least -5, at most 5) |
-| reset_outputs | ff_hot_wcs | met | 8.834 mV (at least -20, at most 20) |
+| settle_ota1 | ff_hot_low | met | 0.179912 us (at most 3.5) |
+| settle_ota2 | ff_hot_low | met | 0.237039 us (at most 3.5) |
+| saturation_margin | ff_hot_low | met | 83.7023 mV (at least 50) |
+| saturation_margin_supply | ff_hot_low | met | 83.7023 mV (at least 50) at ff_hot_low vdd=1.08; 2 values from 83.702 to 101.04 |
+| swing_ota1 | ff_hot_low | met | 171.572 mV (at least 165) at ff_hot_low vdd=1.08 |
+| swing_ota2 | ff_hot_low | met | 170.44 mV (at least 165) at ff_hot_low vdd=1.08 |
+| boost1_stability | ff_hot_low | met | 71.65 deg (at least 45) |
+| boost2_stability | ff_hot_low | met | 71.74 deg (at least 45) |
+| noise | ff_hot_wcs | met | 56.035 uVrms (at most 60) |
+| ota1_stability | ff_hot_wcs | met | 81.34 deg (at least 60) |
+| ota2_stability | ff_hot_wcs | met | 84.49 deg (at least 60) |
+| cmfb1_stability | ff_hot_wcs | met | 86.72 deg (at least 45) |
+| cmfb2_stability | ff_hot_wcs | met | 89.5 deg (at least 45) |
+| bias_startup | ff_hot_wcs | met | 83.8656 us (at most 200) |
+| reset_vcmo | ff_hot_wcs | met | 0.313417 mV (at least -5, at most 5) |
+| reset_vcmi | ff_hot_wcs | met | 0.33172 mV (at least -5, at most 5) |
+| reset_outputs | ff_hot_wcs | met | 11.8481 mV (at least -20, at most 20) |
 | phase_nonoverlap | ff_hot_wcs | met | 44.4 ns (at least 20, at most 150) |
 | phase_early_lead | ff_hot_wcs | met | 20.5 ns (at least 10) |
 | phase_edges | ff_hot_wcs | met | 1.54553 ns (at most 20) |
-| settle_ota1 | ff_hot_wcs | met | 0.335982 us (at most 3.5) |
-| settle_ota2 | ff_hot_wcs | met | 0.446072 us (at most 3.5) |
-| saturation_margin | ff_hot_wcs | met | 124.125 mV (at least 50) |
-| saturation_margin_supply | ff_hot_wcs | met | 95.6097 mV (at least 50) at ff_hot_wcs vdd=1.08; 2 values from 95.61 to 124.12 |
-| swing_ota1 | ff_hot_wcs | met | 176.825 mV (at least 165) at ff_hot_wcs vdd=1.08 |
-| swing_ota2 | ff_hot_wcs | met | 176.009 mV (at least 165) at ff_hot_wcs vdd=1.08 |
-| boost1_stability | ff_hot_wcs | met | 71.87 deg (at least 45) |
-| boost2_stability | ff_hot_wcs | met | 71.95 deg (at least 45) |
+| settle_ota1 | ff_hot_wcs | met | 0.25958 us (at most 3.5) |
+| settle_ota2 | ff_hot_wcs | met | 0.333071 us (at most 3.5) |
+| saturation_margin | ff_hot_wcs | met | 124.698 mV (at least 50) |
+| saturation_margin_supply | ff_hot_wcs | met | 96.0163 mV (at least 50) at ff_hot_wcs vdd=1.08; 2 values from 96.016 to 124.7 |
+| swing_ota1 | ff_hot_wcs | met | 187.234 mV (at least 165) at ff_hot_wcs vdd=1.08 |
+| swing_ota2 | ff_hot_wcs | met | 187.015 mV (at least 165) at ff_hot_wcs vdd=1.08 |
+| boost1_stability | ff_hot_wcs | met | 71.65 deg (at least 45) |
+| boost2_stability | ff_hot_wcs | met | 71.76 deg (at least 45) |
+
+Run on commit c51ec71, 2026-12-25.
