@@ -2,7 +2,7 @@ import argparse
 import sys
 
 from measure import MeasurementError, report
-from measure.loop import measure
+from measure.loop import figures, measure
 
 # the boost loop of each side of each OTA, broken at the boost amplifier's output
 SIDES = {"ota1": ("boost1p.dat", "boost1n.dat"), "ota2": ("boost2p.dat", "boost2n.dat")}
@@ -27,10 +27,8 @@ def main(arguments=None):
             for side, file in zip("pn", files):
                 results[side] = measure(folder / file)
                 lines.append(f"{ota}_boost{side}_pm_deg = {results[side][0]:.2f}")
-            _, (margin_deg, unity_hz, gain_db) = worst(results)
-            lines += [f"{ota}_boost_pm_deg = {margin_deg:.2f}",
-                      f"{ota}_boost_ugf_mhz = {unity_hz / 1e6:.4f}",
-                      f"{ota}_boost_gain_db = {gain_db:.2f}"]
+            _, result = worst(results)
+            lines += figures(f"{ota}_boost", *result)
         return lines
 
     return report("boost", compute)

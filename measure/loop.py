@@ -47,6 +47,12 @@ def measure(path):
     return margin(frequency, real + 1j * imaginary)
 
 
+def figures(name, margin_deg, unity_hz, gain_db):
+    return [f"{name}_pm_deg = {margin_deg:.2f}",
+            f"{name}_ugf_mhz = {unity_hz / 1e6:.4f}",
+            f"{name}_gain_db = {gain_db:.2f}"]
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.loop")
     parser.parse_args(arguments)
@@ -54,10 +60,7 @@ def main(arguments=None):
     def compute(folder):
         lines = []
         for file, name in LOOPS.items():
-            margin_deg, unity_hz, gain_db = measure(folder / file)
-            lines += [f"{name}_pm_deg = {margin_deg:.2f}",
-                      f"{name}_ugf_mhz = {unity_hz / 1e6:.4f}",
-                      f"{name}_gain_db = {gain_db:.2f}"]
+            lines += figures(name, *measure(folder / file))
         return lines
 
     return report("loop", compute)

@@ -3,20 +3,7 @@ import pytest
 
 from measure import MeasurementError
 from measure.boost import SIDES, main, worst
-
-FREQUENCY = np.logspace(1, 9, 321)
-
-
-def two_pole(gain, first_hz, second_hz, frequency=FREQUENCY):
-    s = 1j * frequency
-    return gain / ((1 + s / first_hz) * (1 + s / second_hz))
-
-
-def exact(gain, first_hz, second_hz):
-    frequency = np.logspace(1, 9, 2_000_001)
-    loop = two_pole(gain, first_hz, second_hz, frequency)
-    index = np.argmin(np.abs(np.abs(loop) - 1))
-    return 180 + np.degrees(np.angle(loop[index])), frequency[index]
+from two_pole_loop import FREQUENCY, exact, two_pole
 
 
 def write(folder, file, loop):
