@@ -46,11 +46,9 @@ xsroutnp vreset rstb outn vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p p
 xsrcmfbn vbcm rst cmfb vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xsrcmfbp vbcm rstb cmfb vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
-
 * output level in reset
 * with cmfb at vbcm the amplifier pushes up to 0.24 uA into its outputs (ff_hot), which this 40 kOhm
-* divider takes instead of the vcmo ladder, and which leaves the outputs within about 12 mV of vdd/2.
-* It draws about 15 uA, in reset only.
+* divider takes instead of the vcmo ladder. It draws about 15 uA, in reset only.
 xsrdivp divtop rstb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xrdivtop divtop vreset vss rhigh w=0.5u l=25u
 xrdivbottom vreset divbottom vss rhigh w=0.5u l=25u
