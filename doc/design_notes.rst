@@ -448,6 +448,16 @@ Offset from wiring that was not mirrored
    capacitance rose from 1527 to 1658 fF, mostly between sump and sumn (112 to 177 fF), where it does
    not move charge, and the extracted charge gain fell by 0.08 %, from 0.99824 to 0.99746 at tt.
 
+Startup bench stopped at ff_hot at the loose settings
+   The first whole CI run of the new generator (clean clone of commit dca6399, 2026-12-25) stopped the
+   startup bench at ff_hot 25.4 us into its record, with a too-small step at the restart bias's
+   reference node, while three biases restarted at once. That bench had been moved to the whole-filter
+   benches' reltol 1e-3 with xtrtol 7. Fix: the startup bench runs at reltol 1e-4 with xtrtol at 1. It
+   then read every row at tt and ff_hot in 400 and 365 s (signoff sim, schematic, 2026-12-25). The same
+   CI run also noted that the operating points of one ripple sample at ss_cold and of the stability,
+   saturation and swing benches at ss_cold converged only through ngspice's transient fallback. Their
+   figures were within their rows. The cause was not looked into.
+
 Mismatch sweeps
 ---------------
 
