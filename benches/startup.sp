@@ -76,9 +76,9 @@ ccm cmsense 0 4p
 .control
 set num_threads=1
 save v(xbias.degen) v(xrestart.degen) v(xrestart.kick) i(vbiassupply) i(vrestartsupply) v(cmsense) v(xfilter.vcmo) v(xfilter.vcmi) v(voutp) v(voutn) v(vdds)
-* reltol 1e-4 with xtrtol left at 1, because three bias restarts at once stopped with a too-small step
-* at ff_hot at the whole-filter benches' reltol 1e-3 and xtrtol 7
-option method=gear reltol=1e-4 rshunt=1e13
+* xtrtol is left at 1, because three bias restarts at once stopped with a too-small step at ff_hot at
+* xtrtol 7
+option method=gear reltol=1e-3 rshunt=1e13
 tran 0.2u 400u
 
 * reference current

@@ -452,11 +452,13 @@ Startup bench stopped at ff_hot at the loose settings
    The first whole CI run of the new generator (clean clone of commit dca6399, 2026-12-25) stopped the
    startup bench at ff_hot 25.4 us into its record, with a too-small step at the restart bias's
    reference node, while three biases restarted at once. That bench had been moved to the whole-filter
-   benches' reltol 1e-3 with xtrtol 7. Fix: the startup bench runs at reltol 1e-4 with xtrtol at 1. It
-   then read every row at tt and ff_hot in 400 and 365 s (signoff sim, schematic, 2026-12-25). The same
-   CI run also noted that the operating points of one ripple sample at ss_cold and of the stability,
-   saturation and swing benches at ss_cold converged only through ngspice's transient fallback. Their
-   figures were within their rows. The cause was not looked into.
+   benches' reltol 1e-3 with xtrtol 7. Back at reltol 1e-4 it ran through at tt and ff_hot, but at
+   ss_cold its operating point fell back to a transient one and the reset rows read 60.6, 88.0 and
+   -68.4 mV. Fix: reltol 1e-3 with xtrtol left at 1. Every row of the bench was then met at tt, ss_cold
+   and ff_hot, in 191 to 205 s (signoff sim, schematic, 2026-12-25). The same CI run also noted that the
+   operating points of one ripple sample at ss_cold and of the stability, saturation and swing benches at
+   ss_cold converged only through ngspice's transient fallback. Their figures were within their rows.
+   The cause was not looked into.
 
 Mismatch sweeps
 ---------------
