@@ -218,7 +218,7 @@ the fitted response on the unit circle.
 | stability | differential, common-mode and gain-boost loop phase margins of both OTAs, at the DC levels of the clocked CMFB |
 | saturation | smallest vds - vdsat of every device meant to be saturated in both OTAs and the bias |
 | swing | each OTA's output range per side over which it keeps 60 dB of gain |
-| offset_floor | the offset bench without mismatch, its numerical floor |
+| offset_floor | the offset bench without mismatch: its numerical floor and the drawn array's systematic offset |
 | startup | settle_us of the bias from a 100 us ramp, restart from a held zero state with and without its start-up device, vcmo, vcmi and the outputs through reset |
 | settle | each OTA's transfer settling to 0.01 % |
 | phases | non-overlap, early lead, edges and p1 width through the divider and kit buffer |
