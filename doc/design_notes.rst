@@ -328,6 +328,49 @@ Operating point at ss_cold fell back to a transient one
    the phase lines at their clk-low levels and on vcmo and vcmi at their ratios, in the fixture and the
    startup bench. The same step then read 0.62 and -0.53 mV (signoff sim, schematic, 2026-12-25).
 
+Figures before and after the new generator
+   The table sets the CI sign-off run of commit f1251f5 (first generator, reltol 1e-4, schematic) beside
+   step runs of the new generator alone (signoff sim of 2026-12-25, schematic, gear, reltol 1e-3, xtrtol
+   7, before the amplifier and layout changes) and the CI sign-off run of commit 2e40df2 (new generator,
+   amplifiers with the 6 uA input pair, the first-integrator array extracted from its layout).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - figure
+        - f1251f5, CI
+        - new generator alone
+        - 2e40df2, CI
+      * - range A corner, tt / ss_cold / ff_hot (Hz)
+        - 250.08 / 249.62 / 250.25
+        - 250.11 / 249.67 / 250.30
+        - 249.62 / 249.22 / 249.77
+      * - range A DC gain, tt / ss_cold / ff_hot (dB)
+        - -0.072 / -0.106 / -0.045
+        - -0.071 / -0.105 / -0.044
+        - -0.089 / -0.128 / -0.059
+      * - range B corner, ss_cold (Hz)
+        - 62.598
+        - 62.609
+        - 62.494
+      * - range B DC gain, ss_cold (dB)
+        - -0.034
+        - -0.033
+        - -0.045
+      * - ripple rejection, worst sample, ss_cold (dB)
+        - 69.2
+        - 72.7
+        - 76.3
+
+   With the new generator alone the corners move by 0.012 to 0.020 % and the gains by at most
+   0.0014 dB, within the 0.05 % and 0.005 dB asked of the change. The larger moves in the last column
+   come from the later changes. The drawn array adds 204 and 206 fF of wiring in parallel with each CA
+   and about 1.2 fF to each Cin and Cfb unit, and its charge gain reads 0.25 % under the schematic's, so
+   the corners read 0.16 to 0.19 % lower. The gains read 0.011 to 0.022 dB lower, and no run separated
+   how much of that comes from the amplifier change and how much from the extraction. The ss_cold step
+   of the new generator alone is the run made after the operating-point hints, which read the same
+   corner as the run before them.
+
 Reset fought the references
    In reset the amplifier outputs were tied to vcmo while cmfb was forced to vbcm. At cmfb = vbcm an
    amplifier pushes 44 nA a side into outputs held at vdd/2 at tt, 119 nA at ff_hot, 7.5 nA at ss_cold

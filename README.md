@@ -23,43 +23,56 @@ devices, from -20 to 85 C.
 ## Results
 
 Every figure below comes from one run: the CI sign-off run (`signoff run signoff/aalf.toml` in .ci/run)
-of commit f1251f5 on a clean clone, 2026-12-25, on the schematic (no layout is drawn or extracted yet,
-and the SystemVerilog model is not built). The corners are the specification's: tt at 1.2 V and 25 C,
-ss_cold (ss, 1.08 V, -20 C, worst-case resistors and capacitors) and ff_hot (ff, 1.32 V, 85 C, best
-case). Ripple gives the worse of its two mismatch samples, offset the sigma of 30 mismatch samples.
+of commit 2e40df2 on a clean clone with a copy of the shared documents beside it, 2026-12-25. The
+first-integrator array is simulated from its extracted layout (capacitance only) in every bench that
+holds it, the other blocks from their schematics, and the SystemVerilog model is not built. The corners
+are the specification's: tt at 1.2 V and 25 C, ss_cold (ss, 1.08 V, -20 C, worst-case resistors and
+capacitors) and ff_hot (ff, 1.32 V, 85 C, best case). Ripple gives the worse of its two mismatch samples,
+offset the sigma of 30 mismatch samples.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| range A corner (step fit) | 242.5 to 257.5 Hz | 250.08 | 249.62 | 250.25 | met |
-| range B corner (step fit) | 60.625 to 64.375 Hz | 62.604 | 62.598 | 62.589 | met |
-| range A DC gain | -0.2 to 0.2 dB | -0.072 | -0.106 | -0.045 | met |
-| range B DC gain | -0.2 to 0.2 dB | -0.026 | -0.034 | -0.021 | met |
-| supply ripple rejection, 20 mV at 1 kHz | at least 46 dB (stretch 60) | 66.8 | 69.2 | 63.2 | met, stretch too |
-| input noise, 0.5 to 250 Hz (estimate) | at most 60 uVrms | 45.9 | - | - | met, estimate |
-| supply current, range A | at most 36 uA | 21.6 | - | - | met |
-| output offset, sigma | at most 3 mV | 1.81 | - | - | met |
-| OTA1 / OTA2 differential phase margin | at least 60 deg | 83.6 / 86.0 | 85.2 / 86.8 | 81.3 / 84.8 | met |
-| CMFB1 / CMFB2 phase margin | at least 45 deg | 88.4 / 89.4 | 88.8 / 89.5 | 88.1 / 89.4 | met |
+| range A corner (step fit) | 242.5 to 257.5 Hz | 249.62 | 249.22 | 249.77 | met |
+| range B corner (step fit) | 60.625 to 64.375 Hz | 62.487 | 62.494 | 62.468 | met |
+| range A DC gain | -0.2 to 0.2 dB | -0.089 | -0.128 | -0.059 | met |
+| range B DC gain | -0.2 to 0.2 dB | -0.036 | -0.045 | -0.030 | met |
+| supply ripple rejection, 20 mV at 1 kHz | at least 46 dB (stretch 60) | 73.8 | 76.3 | 69.5 | met, stretch too |
+| input noise, 0.5 to 250 Hz (estimate) | at most 60 uVrms | 52.0 | - | - | met, estimate |
+| supply current, range A | at most 36 uA | 25.3 | - | - | met |
+| output offset, sigma | at most 3 mV | 1.56 | - | - | met |
+| OTA1 / OTA2 differential phase margin | at least 60 deg | 81.4 / 84.7 | 83.3 / 85.7 | 78.8 / 83.3 | met |
+| CMFB1 / CMFB2 phase margin | at least 45 deg | 87.2 / 90.0 | 88.1 / 90.2 | 86.6 / 90.0 | met |
 | bias start-up from a 100 us ramp | at most 200 us | 84.4 | 86.8 | 83.0 | met |
 | alias (127.95 kHz tone against 50 Hz) | at least 20 dB | - | - | - | not measured: needs the model |
-| model against extracted transistors | within 1.5 % | - | - | - | not measured: no model, no layout |
+| model against extracted transistors | within 1.5 % | - | - | - | not measured: no model |
 | divider bench, reset test, routing, slack | 0 errors, slack at least 0 | - | - | - | not measured: not built |
 
 Rows of the project's own, from the same run:
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| integrator 1 / 2 summing node against vcmi, range A | within 50 mV | 2.1 / -1.3 | 1.9 / -1.5 | 10.2 / -4.1 |
-| integrator 1 / 2 summing node against vcmi, range B | within 50 mV | 6.4 / -6.0 | 2.6 / -3.1 | 42.6 / -24.2 |
-| phase non-overlap | 20 to 150 ns | 55.3 | 81.4 | 33.7 |
-| early-phase lead | at least 10 ns | 26.1 | 40.1 | 16.1 |
-| slowest phase edge, 10 to 90 % | at most 20 ns | 1.80 | 2.95 | 1.36 |
-| OTA1 / OTA2 transfer settling to 0.01 % | at most 3.5 us | 0.33 / 0.46 | 0.48 / 0.66 | 0.22 / 0.30 |
+| integrator 1 / 2 summing node against vcmi at the end, range A | within 50 mV | -1.9 / -1.1 | -2.1 / -1.9 | 1.8 / -1.6 |
+| the same, range B | within 50 mV | 0.5 / -4.2 | -2.7 / -3.2 | 18.6 / -8.1 |
+| the same 0.1 ms after release, range A | within 50 mV | -3.7 / -2.8 | 0.0 / -0.4 | -9.7 / -7.2 |
+| the same 0.1 ms after release, range B | within 50 mV | -7.0 / -6.6 | -1.4 / -1.3 | -22.3 / -21.4 |
+| shortest p1 pulse of the record, range A / B | at least 3.75 us | 3.857 / 3.859 | 3.842 / 3.819 | 3.866 / 3.863 |
+| vcmo / vcmi against VDD/2 and VDD/4 through reset | within 5 mV | 0.016 / 0.034 | 0.003 / 0.008 | 0.204 / 0.223 |
+| output common mode at the end of reset | within 20 mV | 2.21 | -2.65 | 8.99 |
+| phase non-overlap | 20 to 150 ns | 45.5 | 62.2 | 37.1 |
+| early-phase lead | at least 10 ns | 21.2 | 29.4 | 17.2 |
+| slowest phase edge, 10 to 90 % | at most 20 ns | 1.67 | 2.73 | 1.31 |
+| OTA1 / OTA2 transfer settling to 0.01 % | at most 3.5 us | 0.26 / 0.35 | 0.37 / 0.51 | 0.17 / 0.23 |
+| OTA1 / OTA2 gain-boost loop phase margin | at least 45 deg | 72.4 / 72.5 | 72.9 / 73.0 | 71.1 / 71.2 |
+| smallest saturation margin at the corner's supply | at least 50 mV | 76.1 | 58.2 | 101.0 |
+| the same at 1.08 V / 1.32 V | at least 50 mV | 69.2 / 82.5 | 58.2 / 91.1 | 83.7 / 101.0 |
+| OTA1 / OTA2 output range per side at 1.08 V | at least 165 mV | 263.3 / 263.6 | 300.3 / 302.9 | 171.6 / 170.4 |
+| offset without mismatch (floor and layout) | within 0.3 mV | -0.0017 | - | - |
+| first-integrator array's charge gain, extracted | 0.99 to 1.01 | 0.9975 | 0.9977 | 0.9972 |
 
-The same run applied the planted fault (tests/faults/, phase 1's early and main phases swapped in the
-phase generator) to a copy and saw the early-lead row fail at every corner (-40.7 to -16.4 ns), as it
-must. Its verdict was SIGNOFF OPEN:
-everything that failed is on signoff/pending.
+The same runs applied the planted faults to copies: the phase generator with its p1 and p1e drivers
+swapped failed the early-lead row, and the drawn array with Cinp's top plate left open failed the array's
+charge-gain row, as each must. The verdict of signoff/aalf.toml was SIGNOFF OPEN, everything that failed
+being on signoff/pending, and that of signoff/aalf_int1_array.toml SIGNOFF PASS.
 
 ## Design
 
@@ -125,6 +138,7 @@ make layout                           # draws the first-integrator array, DRC, L
 make help                             # targets and variables
 make crossings                        # each block's shortest bench at the crossings, crossings/results.md
 make mc RANGE=A                       # fixed-seed mismatch sweeps, mc/results_a.md (hours on 8 cores)
+make layout                           # draws the first-integrator array, DRC, own rule script, LVS, extraction
 ```
 
 CORNER names a whole corner of the specification, not only the transistors:
@@ -225,13 +239,16 @@ the fitted response on the unit circle.
 
 ## Run time
 
-T, one 400-clock range A transient of the whole filter on one thread, took 27 min alone (step_a at tt,
-gear integration at reltol 1e-4) and 36 to 38 min for each step run inside the CI run above, where eight
-runs shared the 8 cores. That whole CI run took 72 min on 8 cores (4348 s from start to end; `signoff run`
-alone 4328 s). The CI run of commit 2f4f0f4 on a clean clone (2026-12-25, the same benches, every figure
-the same) took 98 min (`signoff run` alone 5859 s), with 43 to 48 min for each step run and 47 to 51 min for
-each ripple run; why the same work ran a third slower was not measured. Both are over the plan's 5 and 30
-minutes, and stand on signoff/pending as run_time. `make sim` takes about T.
+T, one 400-clock range A transient of the whole filter on one thread, took 457 s of CPU time (7.6 min,
+step_a at tt with the extracted array, `signoff sim` of 2026-12-25, 495 s from start to end while other
+runs shared the cores). The whole-filter benches run at gear, reltol 1e-3, with xtrtol set back to 7,
+which the new phase generator allows; the first generator needed reltol 1e-4 and took 27 min. The CI run
+above took 1915 s (32 min) on 8 cores from start to end, `signoff run signoff/aalf.toml` 1869 s of it, with
+a mismatch sweep (`make mc`) running beside it at the lowest priority. Inside it each range A step took
+651 to 717 s, each range B step 808 to 896 s and each ripple sample 742 to 779 s. The CI run of the same
+work one commit earlier, with the startup bench at xtrtol 7, took 1356 s and stopped the startup bench at
+ff_hot (design notes). Both T and the CI time are over the plan's 5 and 30 minutes, and stand on
+signoff/pending as run_time. `make sim` takes about T.
 
 ## Documents
 
