@@ -125,8 +125,8 @@ vcmi ladder. No switch is placed across CA or CB, because its leakage would be i
 
 ## Use
 
-A fresh machine needs the IHP SG13G2 kit under PDK_ROOT, ngspice 45 with XSPICE, Icarus Verilog and
-`signoff`, which the machine image provides. Each of these commands installs the Python packages it needs
+A fresh machine needs the IHP SG13G2 kit under PDK_ROOT, ngspice 45 with XSPICE, Icarus Verilog, KLayout
+and `signoff`, which the machine image provides. Each of these commands installs the Python packages it needs
 and builds the divider first. `make help` lists the targets and variables.
 
 ```
@@ -134,7 +134,6 @@ make sim RANGE=A                      # whole-filter step at typical, prints cor
 make sim RANGE=B CORNER=ss TEMP=-20   # any range, corner (tt, ss, ff), TEMP from -20 to 85 and VDD
 make test                             # the measurement tests
 make signoff                          # signoff run, the project's sign-off
-make layout                           # draws the first-integrator array, DRC, LVS, extraction
 make help                             # targets and variables
 make crossings                        # each block's shortest bench at the crossings, crossings/results.md
 make mc RANGE=A                       # fixed-seed mismatch sweeps, mc/results_a.md (hours on 8 cores)
