@@ -251,5 +251,7 @@ signoff/pending as run_time. `make sim` takes about T.
 
 ## Documents
 
-doc/design_review.rst holds the review of the plan, and doc/design_notes.rst every design failure met,
-with its cause and fix, and the tool facts learned.
+doc/design_review.rst holds the reviews of the plan, of the first landing and of the phase generator and
+reset proposals, and doc/design_notes.rst every design failure met, with its cause and fix, and the tool
+facts learned. crossings/results.md and mc/results_a.md, mc/results_b.md are the generated results of
+`make crossings` and `make mc`, failures included, each naming the commit it ran on.
