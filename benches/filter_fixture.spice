@@ -28,7 +28,7 @@ vrange rangesrc 0 {range_level}
 rrange rangesrc range_sel {rsource}
 crange range_sel 0 20f ; wire and pin estimate
 
-* differential step settle after reset release, from the instrumentation amplifier's output impedance
+* differential step, settle after reset release, from the instrumentation amplifier's output impedance
 vinp inpsrc 0 pwl(0 {vcm} {trel+settle} {vcm} {trel+settle+tedge} {vcm+amp/2})
 vinn innsrc 0 pwl(0 {vcm} {trel+settle} {vcm} {trel+settle+tedge} {vcm-amp/2})
 rinp inpsrc vinp {rsource}
