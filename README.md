@@ -184,7 +184,8 @@ summing-side and input plates from the switched nets. The two summing-node track
 swap places at the centre line, where one net of each pair bridges the other on the next metal layer.
 These two bridges are the only wiring that is not mirrored.
 
-`make layout` runs the script, the kit's KLayout DRC decks on one thread, and LVS and capacitance
+`make layout` runs the script, the kit's KLayout DRC decks on one thread, the project's own script for
+rule LU.b and the wide-line spacings (tools/kit_rules.py, `make kit-rules`), and LVS and capacitance
 extraction through `signoff run signoff/aalf_int1_array.toml --only lvs,pex`, then prints the area and
 the wiring capacitance. signoff/aalf_int1_array.toml holds the array's own row, the charge that Cin and
 Cfb move per clock against CA, over the 2/115 of the unit counts, with the summing nodes held by the
@@ -206,7 +207,7 @@ bench (benches/int1_array_charge.sp). LVS merges parallel capacitors and compare
 | offset without mismatch at tt, ss_cold, ff_hot (limit -0.3 to 0.3 mV) | -0.0014, -0.0017, -0.0017 mV |
 
 The array's figures come from `signoff run signoff/aalf_int1_array.toml` on 2026-12-25 (SIGNOFF PASS, 10 s
-on 8 cores with the planted fault), from `signoff sim ... --schematic` for the schematic row, and from
+on 8 cores with the planted fault, and the same figures in the CI run of 2e40df2), from `signoff sim ... --schematic` for the schematic row, and from
 its extracted netlist for the couplings. The offset comes from `signoff sim signoff/aalf.toml offset_floor`
 at each corner on 2026-12-25, with the extracted array in the whole filter. The extracted array's
 charge gain reads 0.25 % low, partly because its netlist adds about 1.7 fF between the plates of each CA
