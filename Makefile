@@ -35,7 +35,8 @@ help:
 	@echo "  make signoff   signoff run, the project's sign-off"
 	@echo "  make rtl       builds the divider for d_cosim"
 	@echo "  make clean     removes build/"
-	@echo "  make mc        fixed-seed mismatch sweeps of RANGE, results in mc/ (hours on 8 cores)"
+	@echo "  make mc        fixed-seed mismatch sweeps of RANGE, results in mc/ (hours on 8 cores);"
+	@echo "                 BENCHES=\"offset ripple\" reruns only those sweeps and keeps the others"
 	@echo "  make crossings each block's shortest bench at the crossings, results in crossings/"
 	@echo "  make layout    draws the first-integrator array, runs the kit's DRC, LVS and extraction,"
 	@echo "                 prints its area and wiring capacitance (about 15 s)"
@@ -84,8 +85,9 @@ signoff: setup rtl
 	signoff run $(CONFIG)
 
 # fixed-seed mismatch beyond the sign-off run, for example make mc RANGE=B; writes mc/results_a.md or _b.md
+BENCHES ?=
 mc: check-variables setup rtl
-	bash mc/run.sh $(RANGE)
+	bash mc/run.sh $(RANGE) $(BENCHES)
 
 # each block's shortest bench at the crossings of the specification's ranges; writes crossings/results.md
 crossings: setup rtl

@@ -1,9 +1,13 @@
 #!/usr/bin/env bash
 # fixed-seed mismatch beyond the sign-off run, then writes mc/results_RANGE.md
+# mc/run.sh A runs every sweep of the range; mc/run.sh A offset ripple reruns only those benches and
+# keeps the other runs' logs in build/mc, so the table names the commit of each run
 set -euo pipefail
 cd "$(dirname "$0")/.."
 
-range=$(echo "${1:?usage: mc/run.sh A|B}" | tr AB ab)
+range=$(echo "${1:?usage: mc/run.sh A|B [bench ...]}" | tr AB ab)
+shift
+only=" $* "
 config=mc/aalf_mc.toml
 out=build/mc/$range
 cores=${CORES:-$(nproc)}
@@ -15,33 +19,55 @@ case "$range" in
   *) echo "mc: RANGE must be A or B" >&2; exit 2 ;;
 esac
 
-commit=$(git rev-parse --short HEAD 2>/dev/null || echo "not in git")
-rm -rf "$out"
-mkdir -p "$out"
-status=0
-runs=""
-remaining=""
+all=""
 for sweep in $sweeps; do
   IFS=: read -r bench corners samples <<< "$sweep"
   for corner in ${corners//,/ }; do
-    remaining="$remaining ${bench}_$corner"
+    all="$all ${bench}_$corner"
   done
 done
+for bench in $*; do
+  [[ " $sweeps" =~ " $bench:" ]] || { echo "mc: no sweep of bench $bench in range $range" >&2; exit 2; }
+done
+
+[ "$only" = "  " ] && rm -rf "$out"
+mkdir -p "$out"
+commit=$(git rev-parse --short HEAD 2>/dev/null || echo "not in git")
 
 # the table is written again after every run, so a sweep cut short still leaves what it ran
+write_table() {
+  local done="" missing="" run
+  for run in $all; do
+    if [ -f "$out/$run.commit" ]; then done="$done $run"; else missing="$missing $run"; fi
+  done
+  {
+    if [ -n "$done" ]; then
+      python3 tools/rows_table.py "mc/header_$range.md" "$out" $done
+    else
+      cat "mc/header_$range.md"
+    fi
+    printf '\n| run | commit | date |\n|---|---|---|\n'
+    for run in $done; do
+      printf '| %s | %s |\n' "$run" "$(sed 's/ / | /' "$out/$run.commit")"
+    done
+    if [ -n "$missing" ]; then
+      printf '\nNot run yet:%s\n' "$missing"
+    fi
+  } > "mc/results_$range.md.new"
+  mv "mc/results_$range.md.new" "mc/results_$range.md"
+}
+
+status=0
 for sweep in $sweeps; do
   IFS=: read -r bench corners samples <<< "$sweep"
+  [ "$only" = "  " ] || [[ "$only" =~ " $bench " ]] || continue
   for corner in ${corners//,/ }; do
     run=${bench}_$corner
+    rm -rf "$out/$run" "$out/$run.log" "$out/$run.commit"
     signoff sim "$config" "$bench" --corner "$corner" --samples "$samples" -j "$cores" --out "$out/$run" \
       > "$out/$run.log" 2>&1 || status=1
-    runs="$runs $run"
-    remaining=$(echo "$remaining" | sed "s/ $run\b//")
-    python3 tools/rows_table.py "mc/header_$range.md" "$out" $runs > "mc/results_$range.md"
-    printf '\nRun on commit %s, %s.\n' "$commit" "$(date -u +%Y-%m-%d)" >> "mc/results_$range.md"
-    if [ -n "${remaining// /}" ]; then
-      printf '\nNot run yet:%s\n' "$remaining" >> "mc/results_$range.md"
-    fi
+    echo "$commit $(date -u +%Y-%m-%d)" > "$out/$run.commit"
+    write_table
   done
 done
 exit $status
