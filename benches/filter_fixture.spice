@@ -8,9 +8,7 @@
 
 * the 1e13 ohm shunts give the nodes that cold switches leave open a leakage path
 * the decks set xtrtol back to 7 after the xspice bridges have forced it to 1
-* chgtol 1e-13 sets the charge error floor of each step to 0.1 fC, which cuts the time points by a third
-* with no change in corner or gain; 1e-12 stopped with a too-small step at tt
-.option method=gear reltol=1e-3 chgtol=1e-13 rshunt=1e13
+.option method=gear reltol=1e-3 rshunt=1e13
 .param vcm={vdd/2}
 
 * supply with an optional 1 khz ripple of the given peak amplitude
