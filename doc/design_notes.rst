@@ -371,6 +371,27 @@ Figures before and after the new generator
    of the new generator alone is the run made after the operating-point hints, which read the same
    corner as the run before them.
 
+Time points of the whole-filter transient
+   A 64-clock range A record at tt (step_a cut to 0.5 ms, signoff sim, extracted array, 2026-12-25, seven
+   runs sharing the cores) took 69,886 Newton iterations, 13,665 accepted and 4,764 rejected time points at
+   gear, reltol 1e-3 and xtrtol 7. About 100 of the 229 points of a clock fall in the 100 ns after each
+   clock edge. A tmax of 1 or 2 us, itl4 30, abstol 1e-10 or vntol 1e-5 left the iterations within 4 %,
+   and the schematic array in place of the extracted one took 69,014, so neither the step cap, Newton
+   failures nor the extracted wiring set the cost. xtrtol 12 took 57,794 iterations, trapezoidal
+   integration 48,496, reltol 2e-3 52,184 and chgtol 1e-13 41,273, with 2,162 rejected points. chgtol is
+   the floor below which a step's allowed charge error stops shrinking with the charge (reltol times
+   chgtol), so at the default 1e-14 the small nodes of the phase generator and the switches held every
+   step to 0.01 fC.
+
+   Fix: the step decks run at chgtol 1e-13. The whole range A step then read 249.61, 249.22 and 249.77 Hz
+   and -0.0891, -0.1276 and -0.0592 dB at tt, ss_cold and ff_hot, against 249.62, 249.22 and 249.77 Hz and
+   -0.089, -0.128 and -0.059 dB in the CI run of commit 2e40df2, and the range B step 62.485, 62.493 and
+   62.469 Hz and -0.0358, -0.0447 and -0.0306 dB against 62.487, 62.494 and 62.468 Hz and -0.036, -0.045
+   and -0.030 dB (signoff sim, extracted array, 2026-12-25). chgtol 1e-12 stopped with a too-small step at
+   tt, 0.988 ms into the record. The ripple bench keeps the default, because its residual of a few uV
+   moved with the floor: its two ss_cold samples read 75.44 and 70.09 dB at chgtol 1e-13 against 76.32
+   and 78.71 dB at the default (ripple, signoff sim, 2026-12-25).
+
 Reset fought the references
    In reset the amplifier outputs were tied to vcmo while cmfb was forced to vbcm. At cmfb = vbcm an
    amplifier pushes 44 nA a side into outputs held at vdd/2 at tt, 119 nA at ff_hot, 7.5 nA at ss_cold
