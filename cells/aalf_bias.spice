@@ -49,7 +49,7 @@ xtail vbp vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=
 * diode-connected for the same reason as the folding sink replica, at the top sources' current density
 xsinkcm vbcm ncasc sinkcm vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xsinkcmf sinkcm vbn vss vss sg13_lv_nmos w=1u l=7u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xtopcm vbcm vbcm vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xtopcm vbcm vbcm vdd vdd sg13_lv_pmos w=8u l=2u ng=2 as=1.36p ad=1.36p ps=10.7u pd=10.7u
 
 * pmos cascode gate
 * eight units above a replica of the pmos cascode at its current density put the top sources' drains

@@ -24,10 +24,11 @@ xcaspp outp vbpc topp vdd sg13_lv_pmos w=16u l=2u ng=8 as=2.72p ad=2.72p ps=26.7
 xcaspn outn vbpc topn vdd sg13_lv_pmos w=16u l=2u ng=8 as=2.72p ad=2.72p ps=26.7u pd=26.7u
 
 * common-mode control sources
-* W/L of 16 puts them in weak inversion, where vdss sits near 4.3 kT/q and the vbpc level, also
-* proportional to kT/q, keeps 50 mV above it at every corner. 64 um2 holds their 1/f noise down.
-xtopp topp cmfb vdd vdd sg13_lv_pmos w=32u l=2u ng=8 as=5.44p ad=5.44p ps=42.7u pd=42.7u
-xtopn topn cmfb vdd vdd sg13_lv_pmos w=32u l=2u ng=8 as=5.44p ad=5.44p ps=42.7u pd=42.7u
+* W/L of 32 keeps them in weak inversion even at slow and cold with low rhigh, where they carry 1.9 uA.
+* There vdss sits near 4.3 kT/q and the vbpc level, also proportional to kT/q, keeps 50 mV above it.
+* 128 um2 holds their 1/f noise down.
+xtopp topp cmfb vdd vdd sg13_lv_pmos w=64u l=2u ng=16 as=10.9p ad=10.9p ps=85.4u pd=85.4u
+xtopn topn cmfb vdd vdd sg13_lv_pmos w=64u l=2u ng=16 as=10.9p ad=10.9p ps=85.4u pd=85.4u
 
 * boost amplifiers
 * each holds its folding node at vbnc, the drain voltage of the bias replica. The input pair's bulk is
