@@ -260,6 +260,70 @@ Startup bench operating point lost at ss_cold
    dynamic gmin stepping converges at all three corners and the reset rows are met again (outputs 2.2,
    -2.7 and 9.0 mV from vcmo at tt, ss_cold and ff_hot).
 
+Top sources short of margin at slow and cold with low rhigh
+   make crossings (commit c51ec71) read 49.7 mV of vds - vdss on the top PMOS of each OTA at the
+   crossing ss_cold_bcs (ss, 1.08 V, -20 C, best-case rhigh and cap_cmim), against the 50 mV of the
+   saturation row. The low sheet resistance raises the reference current, and the cascode branch, the
+   difference between a folding sink and half the tail, rises faster than that: 1.86 uA a top source
+   against 1.08 uA with worst-case rhigh. The 32u/2u top PMOS moved towards moderate inversion and its
+   vdss rose from 93.6 to 98.4 mV, while the vbpc string's drop, a multiple of the beta multiplier's
+   delta Vgs, stayed at 168 mV whatever the sheet resistance. These node values come from a scratch .op
+   deck of the bias and one OTA with an ideal common-mode loop (not kept), which matched the saturation
+   bench within 0.1 mV. Raising the vbpc level instead would have taken upward range at ff_hot, 1.08 V,
+   where the top sources already kept 96.5 mV.
+
+   Fix: top sources 64u/2u (W/L 32) and their replica xtopcm 8u/2u, so the current density and vbcm
+   track as before and the cascode node does not move. At half the density the top PMOS stays in weak
+   inversion, with a vdss of 92.6 mV at ss_cold_bcs, and keeps 55.5 mV there. In the scratch deck 48u/2u
+   gave 53.5 mV. The wider sources also have a higher output resistance near the upward edge, so the
+   upward range at ff_hot, 1.08 V grew from 171.6 and 170.4 mV to 179.3 and 179.4 mV instead of
+   shrinking. The clocked output common mode there sits 1.1 mV lower, so about 1 mV of that comes from
+   the operating point. The gate load on cmfb doubles, which raised the CMFB phase margins by 0.9 to
+   1.8 deg, and the lower 1/f noise of the larger top sources took 0.5 to 0.7 uVrms off the noise
+   estimate.
+
+   The smallest margin at ss_cold_bcs is now the folding sinks' 50.3 mV, which this change leaves as it
+   was. The downward range is not the limit anywhere, but at ss_cold it fell from about 350 to 332 mV on
+   both OTAs, which was not looked into. Before is commit f8a80a9 and after is commit 820aeb5, each from
+   signoff sim on the schematic (2026-12-25). The three corners ran signoff/aalf.toml with the saturation,
+   swing, stability, settle and noise benches, and each crossing ran crossings/aalf_crossings.toml with
+   the saturation and swing benches alone, one crossing at a time as crossings/run.sh does.
+
+   =========================================  ============  ============  ============
+   figure, before and after                   tt            ss_cold       ff_hot
+   =========================================  ============  ============  ============
+   smallest saturation margin (mV)            76.1, 76.1    58.2, 58.3    101.0, 101.0
+   the same at 1.08 V                         69.2, 69.2    58.2, 58.3    83.7, 83.7
+   the same at 1.32 V                         82.5, 82.5    91.1, 91.1    101.0, 101.0
+   OTA1 output range per side at 1.08 V (mV)  263.3, 271.5  300.3, 327.3  171.6, 179.3
+   OTA2 output range per side at 1.08 V (mV)  263.6, 272.1  302.9, 327.8  170.4, 179.4
+   OTA1 differential phase margin (deg)       81.4, 81.4    83.3, 83.3    78.8, 78.8
+   OTA2 differential phase margin (deg)       84.7, 84.7    85.7, 85.6    83.3, 83.3
+   CMFB1 phase margin (deg)                   87.2, 88.8    88.1, 89.4    86.6, 88.4
+   CMFB2 phase margin (deg)                   90.0, 91.0    90.2, 91.1    90.0, 91.0
+   weaker boost loop of OTA1 (deg)            72.4, 72.4    72.9, 72.9    71.1, 71.1
+   weaker boost loop of OTA2 (deg)            72.5, 72.5    73.0, 73.0    71.2, 71.2
+   OTA1 settling to 0.01 % (us)               0.26, 0.26    0.37, 0.37    0.17, 0.17
+   OTA2 settling to 0.01 % (us)               0.35, 0.35    0.51, 0.51    0.23, 0.23
+   input noise estimate (uVrms)               52.0, 51.4    48.0, 47.3    57.1, 56.6
+   =========================================  ============  ============  ============
+
+   ===========================  ============  ============  ============  ============
+   figure, before and after     ss_cold_bcs   ss_cold_high  ff_hot_low    ff_hot_wcs
+   ===========================  ============  ============  ============  ============
+   saturation margin (mV)       49.7, 50.3    91.1, 91.1    83.7, 83.7    124.7, 124.7
+   the same at 1.08 V           49.7, 50.3    58.2, 58.3    83.7, 83.7    96.0, 96.0
+   the same at 1.32 V           62.9, 62.9    91.1, 91.1    101.0, 101.0  124.7, 124.7
+   OTA1 range at 1.08 V (mV)    306.0, 311.8  300.3, 327.3  171.6, 179.3  187.2, 193.5
+   OTA2 range at 1.08 V (mV)    306.0, 312.5  302.9, 327.8  170.4, 179.4  187.0, 193.7
+   ===========================  ============  ============  ============  ============
+
+   The crossing ss_cold of crossings/run.sh is the sign-off corner of the same name. make crossings
+   itself was not rerun, because it holds the startup transient, and neither were the stability,
+   settle, noise, phases and startup benches at the crossings. The whole-filter benches (step, ripple,
+   startup, offset, current) were not rerun either, so the reset rows, which see vbcm through the
+   replica, have no new figures.
+
 Phases and divider
 ------------------
 
