@@ -447,7 +447,10 @@ Time points of the whole-filter transient
    chgtol), so at the default 1e-14 the small nodes of the phase generator and the switches held every
    step to 0.01 fC.
 
-   Fix: the step decks run at chgtol 1e-13. The whole range A step then read 249.61, 249.22 and 249.77 Hz
+   Fix: the step decks run at chgtol 1e-13. The whole 400-clock range A step at tt then took 280,649
+   iterations, 55,588 accepted and 14,715 rejected points, against 469,981, 92,294 and 32,198 at the
+   default, and 737 s of CPU time against 1292 s, both runs made at the same time with nine runs
+   sharing the 8 cores (signoff sim, extracted array, 2026-12-25). The same step then read 249.61, 249.22 and 249.77 Hz
    and -0.0891, -0.1276 and -0.0592 dB at tt, ss_cold and ff_hot, against 249.62, 249.22 and 249.77 Hz and
    -0.089, -0.128 and -0.059 dB in the CI run of commit 2e40df2, and the range B step 62.485, 62.493 and
    62.469 Hz and -0.0358, -0.0447 and -0.0306 dB against 62.487, 62.494 and 62.468 Hz and -0.036, -0.045
