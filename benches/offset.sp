@@ -41,12 +41,14 @@ xarr2 v1p v1n w2p w2n sum2p sum2n vcmi vcmo p1 p1b p1e p2 p2b p2e rst vdd 0 aalf
 xota2 vdd 0 sum2n sum2p w2p w2n cmfb2 vbp vbpc vbnc vbn aalf_ota
 xcm2 vdd 0 w2p w2n vcmo vbcm cmfb2 p1 p1b p2 p2b rst rstb aalf_cmfb
 
-* gear at reltol 1e-4 with 1e13 ohm shunts, as in the step benches
-.option method=gear reltol=1e-4 rshunt=1e13
+* gear at reltol 1e-4 with 1e13 ohm shunts; xtrtol 7 and chgtol 1e-13 cut the iterations to a third
+* and moved two mismatch samples' offsets by 7 and 0.3 uV
+.option method=gear reltol=1e-4 chgtol=1e-13 rshunt=1e13
 .save v(v1p) v(v1n) v(w2p) v(w2n) v(p1)
 
 .control
 set num_threads=1
+set xtrtol=7
 tran 0.5u 220u
 
 * an aborted transient must leave no record behind

@@ -459,6 +459,14 @@ Time points of the whole-filter transient
    moved with the floor: its two ss_cold samples read 75.44 and 70.09 dB at chgtol 1e-13 against 76.32
    and 78.71 dB at the default (ripple, signoff sim, 2026-12-25).
 
+Offset bench cost
+   A mismatch sample of the offset bench took about 220 s of CPU time at reltol 1e-4 with xtrtol left at
+   1, too slow for 100 samples at each corner. With xtrtol 7 and chgtol 1e-13 it took 30,756 and 30,594
+   iterations against 87,281 and 87,308 for samples 1 and 2 at tt, and their offsets moved from -1.1684
+   and 0.0226 mV to -1.1620 and 0.0223 mV. The bench without mismatch then read -0.0013 to -0.0019 mV at
+   the three corners, against -0.0014 to -0.0017 mV before (offset and offset_floor, signoff sim,
+   extracted array, 2026-12-25).
+
 Reset fought the references
    In reset the amplifier outputs were tied to vcmo while cmfb was forced to vbcm. At cmfb = vbcm an
    amplifier pushes 44 nA a side into outputs held at vdd/2 at tt, 119 nA at ff_hot, 7.5 nA at ss_cold
