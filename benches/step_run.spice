@@ -1,11 +1,6 @@
 * step record and summing-node check, shared by both ranges
 * the deck sets tstop, tmax and twin with .csparam
 
-* chgtol 1e-13 raises the charge error floor of each step to 0.1 fC, which cuts the time points by a
-* third and leaves corner and gain unchanged. The ripple bench keeps the default, because there it moved
-* a 3 uV residual by up to 8 dB. 1e-12 stopped with a too-small step at tt.
-.option chgtol=1e-13
-
 * the summing nodes are also read over one range B clock from 0.1 ms after release, before their
 * anchor has pulled them in
 .csparam tearly={trel+0.1m} tearlyend={trel+0.1m+31.25u}

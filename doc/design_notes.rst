@@ -447,7 +447,7 @@ Time points of the whole-filter transient
    chgtol), so at the default 1e-14 the small nodes of the phase generator and the switches held every
    step to 0.01 fC.
 
-   Fix: the step decks run at chgtol 1e-13. The whole 400-clock range A step at tt then took 280,649
+   Fix: the nominal step decks (step_a and step_b) run at chgtol 1e-13. The whole 400-clock range A step at tt then took 280,649
    iterations, 55,588 accepted and 14,715 rejected points, against 469,981, 92,294 and 32,198 at the
    default, and 737 s of CPU time against 1292 s, both runs made at the same time with nine runs
    sharing the 8 cores (signoff sim, extracted array, 2026-12-25). The same step then read 249.61, 249.22 and 249.77 Hz
@@ -457,7 +457,13 @@ Time points of the whole-filter transient
    and -0.030 dB (signoff sim, extracted array, 2026-12-25). chgtol 1e-12 stopped with a too-small step at
    tt, 0.988 ms into the record. The ripple bench keeps the default, because its residual of a few uV
    moved with the floor: its two ss_cold samples read 75.44 and 70.09 dB at chgtol 1e-13 against 76.32
-   and 78.71 dB at the default (ripple, signoff sim, 2026-12-25).
+   and 78.71 dB at the default (ripple, signoff sim, 2026-12-25). The settled range A step of make mc
+   also took chgtol 1e-13 at first, and two of its first three mismatch samples at tt stopped with a
+   too-small step, at 3.340 ms (78 ns after a clock rise) and 5.125 ms (24 ns after a clock fall), where
+   one of ten had stopped at the default (3.496 ms, 70 ns after a clock rise, make mc on commit c51ec71).
+   Every such stop came inside the phase generator's burst after a clock edge, and the node behind it is
+   not known. The settled steps therefore keep the default, and so does every deck but step_a, step_b
+   and the offset bench, whose mismatch samples all ran.
 
 Offset bench cost
    A mismatch sample of the offset bench took about 220 s of CPU time at reltol 1e-4 with xtrtol left at
