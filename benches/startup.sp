@@ -37,8 +37,9 @@ xotaload6 vdds 0 vcmiw vcmiw outp6 outn6 vbcmw vbpw vbpcw vbncw vbnw aalf_ota
 .save v(xwithoutkick.degen) v(xwithoutkick.kick)
 
 * With this instance in the deck the operating point at ss_cold failed at the default 100 iterations and
-* fell back to a transient one, which left vcmo and vcmi of the filter 0.12 and 0.18 V high. 1000 serve.
-.option itl1=1000
+* fell back to a transient one, which left vcmo and vcmi of the filter 0.12 and 0.18 V high. 1000 served
+* until the top sources grew, then ss at 1.32 V needed 5000.
+.option itl1=5000
 
 * loads
 * the bias nodes feed two OTAs and two CMFBs in the filter, whose gates are their load

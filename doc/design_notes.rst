@@ -473,6 +473,16 @@ Offset bench cost
    the three corners, against -0.0014 to -0.0017 mV before (offset and offset_floor, signoff sim,
    extracted array, 2026-12-25).
 
+Start-up bench operating point at the crossings
+   After the top sources grew to 64u/2u, make crossings (commit 5127bd8) read the reset rows far off at
+   ss, -20 C with 1.32 V (vcmo 75.4 mV, vcmi 109.4 mV, outputs -77.8 mV) and with bcs passives at 1.08 V
+   (23.5, 34.1 and -30.8 mV). In both runs gmin and source stepping failed and ngspice fell back to a
+   transient operating point, from which the references had not settled by the end of reset. itl1 5000
+   in place of 1000 let the operating point at 1.32 V converge, and the rows read 0.005 mV and 0.012 mV
+   there. With bcs passives it still fell back and read the same, and 100 gmin and source steps made both
+   crossings fail outright (startup, signoff sim of the crossings configuration, 2026-12-25). That case
+   stays listed. The three sign-off corners converge without the fallback.
+
 Reset fought the references
    In reset the amplifier outputs were tied to vcmo while cmfb was forced to vbcm. At cmfb = vbcm an
    amplifier pushes 44 nA a side into outputs held at vdd/2 at tt, 119 nA at ff_hot, 7.5 nA at ss_cold

@@ -13,105 +13,105 @@ Each block's shortest bench ran once at each crossing of the specification's ran
 
 | row | run | verdict | figure |
 |---|---|---|---|
-| noise | ss_cold | met | 48.031 uVrms (at most 60) |
-| ota1_stability | ss_cold | met | 83.33 deg (at least 60) |
-| ota2_stability | ss_cold | met | 85.65 deg (at least 60) |
-| cmfb1_stability | ss_cold | met | 88.07 deg (at least 45) |
-| cmfb2_stability | ss_cold | met | 90.25 deg (at least 45) |
+| noise | ss_cold | met | 47.306 uVrms (at most 60) |
+| ota1_stability | ss_cold | met | 83.31 deg (at least 60) |
+| ota2_stability | ss_cold | met | 85.64 deg (at least 60) |
+| cmfb1_stability | ss_cold | met | 89.4 deg (at least 45) |
+| cmfb2_stability | ss_cold | met | 91.11 deg (at least 45) |
 | bias_startup | ss_cold | met | 86.7634 us (at most 200) |
-| reset_vcmo | ss_cold | met | 0.00349669 mV (at least -5, at most 5) |
-| reset_vcmi | ss_cold | met | 0.00776704 mV (at least -5, at most 5) |
-| reset_outputs | ss_cold | met | -2.64829 mV (at least -20, at most 20) |
+| reset_vcmo | ss_cold | met | 0.00339968 mV (at least -5, at most 5) |
+| reset_vcmi | ss_cold | met | 0.00762996 mV (at least -5, at most 5) |
+| reset_outputs | ss_cold | met | -1.33603 mV (at least -20, at most 20) |
 | phase_nonoverlap | ss_cold | met | 62.2 ns (at least 20, at most 150) |
 | phase_early_lead | ss_cold | met | 29.4 ns (at least 10) |
 | phase_edges | ss_cold | met | 2.72568 ns (at most 20) |
-| settle_ota1 | ss_cold | met | 0.37188 us (at most 3.5) |
-| settle_ota2 | ss_cold | met | 0.505313 us (at most 3.5) |
-| saturation_margin | ss_cold | met | 58.1954 mV (at least 50) |
-| saturation_margin_supply | ss_cold | met | 58.1954 mV (at least 50) at ss_cold vdd=1.08; 2 values from 58.195 to 91.147 |
-| swing_ota1 | ss_cold | met | 300.259 mV (at least 165) at ss_cold vdd=1.08 |
-| swing_ota2 | ss_cold | met | 302.886 mV (at least 165) at ss_cold vdd=1.08 |
-| boost1_stability | ss_cold | met | 72.91 deg (at least 45) |
-| boost2_stability | ss_cold | met | 73 deg (at least 45) |
-| noise | ss_cold_high | met | 47.857 uVrms (at most 60) |
+| settle_ota1 | ss_cold | met | 0.371792 us (at most 3.5) |
+| settle_ota2 | ss_cold | met | 0.505206 us (at most 3.5) |
+| saturation_margin | ss_cold | met | 58.2503 mV (at least 50) |
+| saturation_margin_supply | ss_cold | met | 58.2503 mV (at least 50) at ss_cold vdd=1.08; 2 values from 58.25 to 91.147 |
+| swing_ota1 | ss_cold | met | 327.328 mV (at least 165) at ss_cold vdd=1.08 |
+| swing_ota2 | ss_cold | met | 327.824 mV (at least 165) at ss_cold vdd=1.08 |
+| boost1_stability | ss_cold | met | 72.93 deg (at least 45) |
+| boost2_stability | ss_cold | met | 73.02 deg (at least 45) |
+| noise | ss_cold_high | met | 47.196 uVrms (at most 60) |
 | ota1_stability | ss_cold_high | met | 82.65 deg (at least 60) |
 | ota2_stability | ss_cold_high | met | 85.37 deg (at least 60) |
-| cmfb1_stability | ss_cold_high | met | 87.32 deg (at least 45) |
-| cmfb2_stability | ss_cold_high | met | 89.87 deg (at least 45) |
-| bias_startup | ss_cold_high | met | 94.1019 us (at most 200) |
-| reset_vcmo | ss_cold_high | met | 0.00511695 mV (at least -5, at most 5) |
-| reset_vcmi | ss_cold_high | met | 0.0121489 mV (at least -5, at most 5) |
-| reset_outputs | ss_cold_high | met | 1.21208 mV (at least -20, at most 20) |
+| cmfb1_stability | ss_cold_high | met | 88.66 deg (at least 45) |
+| cmfb2_stability | ss_cold_high | met | 90.7 deg (at least 45) |
+| bias_startup | ss_cold_high | met | 94.105 us (at most 200) |
+| reset_vcmo | ss_cold_high | missed | 75.3833 mV (at least -5, at most 5) |
+| reset_vcmi | ss_cold_high | missed | 109.41 mV (at least -5, at most 5) |
+| reset_outputs | ss_cold_high | missed | -77.8289 mV (at least -20, at most 20) |
 | phase_nonoverlap | ss_cold_high | met | 43.4 ns (at least 20, at most 150) |
 | phase_early_lead | ss_cold_high | met | 20.28 ns (at least 10) |
 | phase_edges | ss_cold_high | met | 1.74793 ns (at most 20) |
-| settle_ota1 | ss_cold_high | met | 0.324455 us (at most 3.5) |
-| settle_ota2 | ss_cold_high | met | 0.430423 us (at most 3.5) |
-| saturation_margin | ss_cold_high | met | 91.1469 mV (at least 50) |
-| saturation_margin_supply | ss_cold_high | met | 58.1954 mV (at least 50) at ss_cold_high vdd=1.08; 2 values from 58.195 to 91.147 |
-| swing_ota1 | ss_cold_high | met | 300.259 mV (at least 165) at ss_cold_high vdd=1.08 |
-| swing_ota2 | ss_cold_high | met | 302.886 mV (at least 165) at ss_cold_high vdd=1.08 |
-| boost1_stability | ss_cold_high | met | 72.21 deg (at least 45) |
+| settle_ota1 | ss_cold_high | met | 0.324266 us (at most 3.5) |
+| settle_ota2 | ss_cold_high | met | 0.43047 us (at most 3.5) |
+| saturation_margin | ss_cold_high | met | 91.1474 mV (at least 50) |
+| saturation_margin_supply | ss_cold_high | met | 58.2503 mV (at least 50) at ss_cold_high vdd=1.08; 2 values from 58.25 to 91.147 |
+| swing_ota1 | ss_cold_high | met | 327.328 mV (at least 165) at ss_cold_high vdd=1.08 |
+| swing_ota2 | ss_cold_high | met | 327.824 mV (at least 165) at ss_cold_high vdd=1.08 |
+| boost1_stability | ss_cold_high | met | 72.2 deg (at least 45) |
 | boost2_stability | ss_cold_high | met | 72.3 deg (at least 45) |
-| noise | ss_cold_bcs | met | 48.919 uVrms (at most 60) |
+| noise | ss_cold_bcs | met | 48.328 uVrms (at most 60) |
 | ota1_stability | ss_cold_bcs | met | 81.12 deg (at least 60) |
 | ota2_stability | ss_cold_bcs | met | 84.6 deg (at least 60) |
-| cmfb1_stability | ss_cold_bcs | met | 87.86 deg (at least 45) |
-| cmfb2_stability | ss_cold_bcs | met | 90.59 deg (at least 45) |
-| bias_startup | ss_cold_bcs | met | 87.4908 us (at most 200) |
-| reset_vcmo | ss_cold_bcs | met | 0.00342074 mV (at least -5, at most 5) |
-| reset_vcmi | ss_cold_bcs | met | 0.00677606 mV (at least -5, at most 5) |
-| reset_outputs | ss_cold_bcs | met | -6.32346 mV (at least -20, at most 20) |
+| cmfb1_stability | ss_cold_bcs | met | 89.49 deg (at least 45) |
+| cmfb2_stability | ss_cold_bcs | met | 91.58 deg (at least 45) |
+| bias_startup | ss_cold_bcs | met | 87.4911 us (at most 200) |
+| reset_vcmo | ss_cold_bcs | missed | 23.5034 mV (at least -5, at most 5) |
+| reset_vcmi | ss_cold_bcs | missed | 34.144 mV (at least -5, at most 5) |
+| reset_outputs | ss_cold_bcs | missed | -30.8357 mV (at least -20, at most 20) |
 | phase_nonoverlap | ss_cold_bcs | met | 51.7 ns (at least 20, at most 150) |
 | phase_early_lead | ss_cold_bcs | met | 24.6 ns (at least 10) |
 | phase_edges | ss_cold_bcs | met | 2.31461 ns (at most 20) |
-| settle_ota1 | ss_cold_bcs | met | 0.233971 us (at most 3.5) |
-| settle_ota2 | ss_cold_bcs | met | 0.32218 us (at most 3.5) |
-| saturation_margin | ss_cold_bcs | missed | 49.7351 mV (at least 50) |
-| saturation_margin_supply | ss_cold_bcs | missed | 49.7351 mV (at least 50) at ss_cold_bcs vdd=1.08; 2 values from 49.735 to 62.918, 1 outside |
-| swing_ota1 | ss_cold_bcs | met | 306.013 mV (at least 165) at ss_cold_bcs vdd=1.08 |
-| swing_ota2 | ss_cold_bcs | met | 306.037 mV (at least 165) at ss_cold_bcs vdd=1.08 |
+| settle_ota1 | ss_cold_bcs | met | 0.234026 us (at most 3.5) |
+| settle_ota2 | ss_cold_bcs | met | 0.322134 us (at most 3.5) |
+| saturation_margin | ss_cold_bcs | met | 50.3041 mV (at least 50) |
+| saturation_margin_supply | ss_cold_bcs | met | 50.3041 mV (at least 50) at ss_cold_bcs vdd=1.08; 2 values from 50.304 to 62.919 |
+| swing_ota1 | ss_cold_bcs | met | 311.8 mV (at least 165) at ss_cold_bcs vdd=1.08 |
+| swing_ota2 | ss_cold_bcs | met | 312.481 mV (at least 165) at ss_cold_bcs vdd=1.08 |
 | boost1_stability | ss_cold_bcs | met | 72.27 deg (at least 45) |
 | boost2_stability | ss_cold_bcs | met | 72.33 deg (at least 45) |
-| noise | ff_hot_low | met | 57.295 uVrms (at most 60) |
+| noise | ff_hot_low | met | 56.742 uVrms (at most 60) |
 | ota1_stability | ff_hot_low | met | 79.01 deg (at least 60) |
 | ota2_stability | ff_hot_low | met | 83.36 deg (at least 60) |
-| cmfb1_stability | ff_hot_low | met | 87.21 deg (at least 45) |
-| cmfb2_stability | ff_hot_low | met | 90.34 deg (at least 45) |
-| bias_startup | ff_hot_low | met | 83.7339 us (at most 200) |
-| reset_vcmo | ff_hot_low | met | 0.154327 mV (at least -5, at most 5) |
-| reset_vcmi | ff_hot_low | met | 0.154176 mV (at least -5, at most 5) |
-| reset_outputs | ff_hot_low | met | 4.57653 mV (at least -20, at most 20) |
+| cmfb1_stability | ff_hot_low | met | 89.05 deg (at least 45) |
+| cmfb2_stability | ff_hot_low | met | 91.44 deg (at least 45) |
+| bias_startup | ff_hot_low | met | 83.7338 us (at most 200) |
+| reset_vcmo | ff_hot_low | met | 0.154283 mV (at least -5, at most 5) |
+| reset_vcmi | ff_hot_low | met | 0.154109 mV (at least -5, at most 5) |
+| reset_outputs | ff_hot_low | met | 5.56942 mV (at least -20, at most 20) |
 | phase_nonoverlap | ff_hot_low | met | 47.6 ns (at least 20, at most 150) |
 | phase_early_lead | ff_hot_low | met | 22 ns (at least 10) |
 | phase_edges | ff_hot_low | met | 1.71265 ns (at most 20) |
-| settle_ota1 | ff_hot_low | met | 0.179912 us (at most 3.5) |
-| settle_ota2 | ff_hot_low | met | 0.237039 us (at most 3.5) |
-| saturation_margin | ff_hot_low | met | 83.7023 mV (at least 50) |
-| saturation_margin_supply | ff_hot_low | met | 83.7023 mV (at least 50) at ff_hot_low vdd=1.08; 2 values from 83.702 to 101.04 |
-| swing_ota1 | ff_hot_low | met | 171.572 mV (at least 165) at ff_hot_low vdd=1.08 |
-| swing_ota2 | ff_hot_low | met | 170.44 mV (at least 165) at ff_hot_low vdd=1.08 |
-| boost1_stability | ff_hot_low | met | 71.65 deg (at least 45) |
+| settle_ota1 | ff_hot_low | met | 0.179831 us (at most 3.5) |
+| settle_ota2 | ff_hot_low | met | 0.237078 us (at most 3.5) |
+| saturation_margin | ff_hot_low | met | 83.6993 mV (at least 50) |
+| saturation_margin_supply | ff_hot_low | met | 83.6993 mV (at least 50) at ff_hot_low vdd=1.08; 2 values from 83.699 to 101.04 |
+| swing_ota1 | ff_hot_low | met | 179.305 mV (at least 165) at ff_hot_low vdd=1.08 |
+| swing_ota2 | ff_hot_low | met | 179.362 mV (at least 165) at ff_hot_low vdd=1.08 |
+| boost1_stability | ff_hot_low | met | 71.64 deg (at least 45) |
 | boost2_stability | ff_hot_low | met | 71.74 deg (at least 45) |
-| noise | ff_hot_wcs | met | 56.035 uVrms (at most 60) |
+| noise | ff_hot_wcs | met | 55.38 uVrms (at most 60) |
 | ota1_stability | ff_hot_wcs | met | 81.34 deg (at least 60) |
 | ota2_stability | ff_hot_wcs | met | 84.49 deg (at least 60) |
-| cmfb1_stability | ff_hot_wcs | met | 86.72 deg (at least 45) |
-| cmfb2_stability | ff_hot_wcs | met | 89.5 deg (at least 45) |
+| cmfb1_stability | ff_hot_wcs | met | 88.19 deg (at least 45) |
+| cmfb2_stability | ff_hot_wcs | met | 90.41 deg (at least 45) |
 | bias_startup | ff_hot_wcs | met | 83.8656 us (at most 200) |
-| reset_vcmo | ff_hot_wcs | met | 0.313417 mV (at least -5, at most 5) |
-| reset_vcmi | ff_hot_wcs | met | 0.33172 mV (at least -5, at most 5) |
-| reset_outputs | ff_hot_wcs | met | 11.8481 mV (at least -20, at most 20) |
+| reset_vcmo | ff_hot_wcs | met | 0.313517 mV (at least -5, at most 5) |
+| reset_vcmi | ff_hot_wcs | met | 0.331865 mV (at least -5, at most 5) |
+| reset_outputs | ff_hot_wcs | met | 12.5938 mV (at least -20, at most 20) |
 | phase_nonoverlap | ff_hot_wcs | met | 44.4 ns (at least 20, at most 150) |
 | phase_early_lead | ff_hot_wcs | met | 20.5 ns (at least 10) |
 | phase_edges | ff_hot_wcs | met | 1.54553 ns (at most 20) |
-| settle_ota1 | ff_hot_wcs | met | 0.25958 us (at most 3.5) |
-| settle_ota2 | ff_hot_wcs | met | 0.333071 us (at most 3.5) |
-| saturation_margin | ff_hot_wcs | met | 124.698 mV (at least 50) |
-| saturation_margin_supply | ff_hot_wcs | met | 96.0163 mV (at least 50) at ff_hot_wcs vdd=1.08; 2 values from 96.016 to 124.7 |
-| swing_ota1 | ff_hot_wcs | met | 187.234 mV (at least 165) at ff_hot_wcs vdd=1.08 |
-| swing_ota2 | ff_hot_wcs | met | 187.015 mV (at least 165) at ff_hot_wcs vdd=1.08 |
+| settle_ota1 | ff_hot_wcs | met | 0.25941 us (at most 3.5) |
+| settle_ota2 | ff_hot_wcs | met | 0.333094 us (at most 3.5) |
+| saturation_margin | ff_hot_wcs | met | 124.668 mV (at least 50) |
+| saturation_margin_supply | ff_hot_wcs | met | 95.9624 mV (at least 50) at ff_hot_wcs vdd=1.08; 2 values from 95.962 to 124.67 |
+| swing_ota1 | ff_hot_wcs | met | 193.474 mV (at least 165) at ff_hot_wcs vdd=1.08 |
+| swing_ota2 | ff_hot_wcs | met | 193.659 mV (at least 165) at ff_hot_wcs vdd=1.08 |
 | boost1_stability | ff_hot_wcs | met | 71.65 deg (at least 45) |
 | boost2_stability | ff_hot_wcs | met | 71.76 deg (at least 45) |
 
-Run on commit c51ec71, 2026-12-25.
+Run on commit 5127bd8, 2026-12-25.
