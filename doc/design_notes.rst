@@ -628,6 +628,15 @@ Phase margins with mismatch not measured
    loop, or a bench source must trim the input offset by bisection as the fixture already trims the
    common mode. Listed on signoff/pending under mc.
 
+Offset sweeps and the sweeps not rerun
+   make mc RANGE=A BENCHES=offset ran 100 mismatch samples at tt and ss_cold on commit 6c6f896 (after
+   the top sources grew, with the offset bench at xtrtol 7 and chgtol 1e-13) and every sample gave a
+   value: sigma 1.638 mV at tt and 1.676 mV at ss_cold, against 1.56 mV from the 30 samples of the CI
+   run of commit 2e40df2. The ripple and settled-step sweeps of that run were stopped when the top
+   sources changed, and a settled step at chgtol 1e-13 then stopped twice (Time points of the
+   whole-filter transient). A settled range A step at the default takes about 40 min of CPU time on this
+   machine with other runs beside it, so those sweeps were not rerun.
+
 Tool facts
 ----------
 

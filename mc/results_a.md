@@ -11,43 +11,14 @@ with the spread of the samples after it.
 
 | row | run | verdict | figure |
 |---|---|---|---|
-| ota1_stability | stability_tt | met | 81.37 deg (at least 60) at tt |
-| ota2_stability | stability_tt | met | 84.7 deg (at least 60) at tt |
-| cmfb1_stability | stability_tt | met | 87.24 deg (at least 45) at tt |
-| cmfb2_stability | stability_tt | met | 90.04 deg (at least 45) at tt |
-| boost1_stability | stability_tt | met | 72.37 deg (at least 45) at tt |
-| boost2_stability | stability_tt | met | 72.46 deg (at least 45) at tt |
-| mc_ota1_stability | stability_tt | not measured | 10 of 10 runs gave no value: at tt sample 1, the post of bench stability exited with 1: loop: loop phase is 107.3 deg at the lowest frequency: not negative feedback; see build/mc/a/stability_tt/spec/stability/tt_sample_1/post.log |
-| mc_ota2_stability | stability_tt | not measured | 10 of 10 runs gave no value: at tt sample 1, the post of bench stability exited with 1: loop: loop phase is 107.3 deg at the lowest frequency: not negative feedback; see build/mc/a/stability_tt/spec/stability/tt_sample_1/post.log |
-| mc_cmfb1_stability | stability_tt | not measured | 10 of 10 runs gave no value: at tt sample 1, the post of bench stability exited with 1: loop: loop phase is 107.3 deg at the lowest frequency: not negative feedback; see build/mc/a/stability_tt/spec/stability/tt_sample_1/post.log |
-| mc_cmfb2_stability | stability_tt | not measured | 10 of 10 runs gave no value: at tt sample 1, the post of bench stability exited with 1: loop: loop phase is 107.3 deg at the lowest frequency: not negative feedback; see build/mc/a/stability_tt/spec/stability/tt_sample_1/post.log |
-| ota1_stability | stability_ss_cold | met | 83.33 deg (at least 60) at ss_cold |
-| ota2_stability | stability_ss_cold | met | 85.65 deg (at least 60) at ss_cold |
-| cmfb1_stability | stability_ss_cold | met | 88.07 deg (at least 45) at ss_cold |
-| cmfb2_stability | stability_ss_cold | met | 90.25 deg (at least 45) at ss_cold |
-| boost1_stability | stability_ss_cold | met | 72.91 deg (at least 45) at ss_cold |
-| boost2_stability | stability_ss_cold | met | 73 deg (at least 45) at ss_cold |
-| mc_ota1_stability | stability_ss_cold | not measured | 10 of 10 runs gave no value: at ss_cold sample 1, the post of bench stability exited with 1: loop: loop phase is -124.7 deg at the lowest frequency: not negative feedback; see build/mc/a/stability_ss_cold/spec/stability/ss_cold_sample_1/post.log |
-| mc_ota2_stability | stability_ss_cold | not measured | 10 of 10 runs gave no value: at ss_cold sample 1, the post of bench stability exited with 1: loop: loop phase is -124.7 deg at the lowest frequency: not negative feedback; see build/mc/a/stability_ss_cold/spec/stability/ss_cold_sample_1/post.log |
-| mc_cmfb1_stability | stability_ss_cold | not measured | 10 of 10 runs gave no value: at ss_cold sample 1, the post of bench stability exited with 1: loop: loop phase is -124.7 deg at the lowest frequency: not negative feedback; see build/mc/a/stability_ss_cold/spec/stability/ss_cold_sample_1/post.log |
-| mc_cmfb2_stability | stability_ss_cold | not measured | 10 of 10 runs gave no value: at ss_cold sample 1, the post of bench stability exited with 1: loop: loop phase is -124.7 deg at the lowest frequency: not negative feedback; see build/mc/a/stability_ss_cold/spec/stability/ss_cold_sample_1/post.log |
-| ota1_stability | stability_ff_hot | met | 78.81 deg (at least 60) at ff_hot |
-| ota2_stability | stability_ff_hot | met | 83.34 deg (at least 60) at ff_hot |
-| cmfb1_stability | stability_ff_hot | met | 86.63 deg (at least 45) at ff_hot |
-| cmfb2_stability | stability_ff_hot | met | 89.96 deg (at least 45) at ff_hot |
-| boost1_stability | stability_ff_hot | met | 71.09 deg (at least 45) at ff_hot |
-| boost2_stability | stability_ff_hot | met | 71.18 deg (at least 45) at ff_hot |
-| mc_ota1_stability | stability_ff_hot | not measured | 10 of 10 runs gave no value: at ff_hot sample 1, the post of bench stability exited with 1: loop: loop phase is -168.2 deg at the lowest frequency: not negative feedback; see build/mc/a/stability_ff_hot/spec/stability/ff_hot_sample_1/post.log |
-| mc_ota2_stability | stability_ff_hot | not measured | 10 of 10 runs gave no value: at ff_hot sample 1, the post of bench stability exited with 1: loop: loop phase is -168.2 deg at the lowest frequency: not negative feedback; see build/mc/a/stability_ff_hot/spec/stability/ff_hot_sample_1/post.log |
-| mc_cmfb1_stability | stability_ff_hot | not measured | 10 of 10 runs gave no value: at ff_hot sample 1, the post of bench stability exited with 1: loop: loop phase is -168.2 deg at the lowest frequency: not negative feedback; see build/mc/a/stability_ff_hot/spec/stability/ff_hot_sample_1/post.log |
-| mc_cmfb2_stability | stability_ff_hot | not measured | 10 of 10 runs gave no value: at ff_hot sample 1, the post of bench stability exited with 1: loop: loop phase is -168.2 deg at the lowest frequency: not negative feedback; see build/mc/a/stability_ff_hot/spec/stability/ff_hot_sample_1/post.log |
-| mc_corner_a | step_settled_a_tt | not measured | 1 of 10 runs gave no value: at tt sample 9, ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.00349616, timestep = 6.25e-19: cause unrecorded., tran simulation(s) aborted and 2 more; see build/mc/a/step_settled_a_tt/spec/step_settled_a/tt_sample_9/run.log |
-| mc_gain_a | step_settled_a_tt | not measured | 1 of 10 runs gave no value: at tt sample 9, ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.00349616, timestep = 6.25e-19: cause unrecorded., tran simulation(s) aborted and 2 more; see build/mc/a/step_settled_a_tt/spec/step_settled_a/tt_sample_9/run.log |
-| ripple | ripple_tt | met | 65.907 dB (at least 46) at tt sample 9; 10 values from 65.907 to 91.656 |
-| ripple_stretch | ripple_tt | met | 65.907 dB (at least 60) at tt sample 9; 10 values from 65.907 to 91.656 |
-| ripple | ripple_ff_hot | met | 63.044 dB (at least 46) at ff_hot sample 7; 10 values from 63.044 to 87.787 |
-| ripple_stretch | ripple_ff_hot | met | 63.044 dB (at least 60) at ff_hot sample 7; 10 values from 63.044 to 87.787 |
+| offset | offset_tt | met | 1.637597 mV (at most 3) at tt, sigma of 100 samples |
+| offset_int2 | offset_tt | met | 0.00138811 mV (at most 0.3) at tt, sigma of 100 samples |
+| offset | offset_ss_cold | met | 1.675813 mV (at most 3) at ss_cold, sigma of 100 samples |
+| offset_int2 | offset_ss_cold | met | 0.001411141 mV (at most 0.3) at ss_cold, sigma of 100 samples |
 
-Run on commit c51ec71, 2026-12-25.
+| run | commit | date |
+|---|---|---|
+| offset_tt | 6c6f896 | 2026-12-25 |
+| offset_ss_cold | 6c6f896 | 2026-12-25 |
 
-Not run yet: offset_tt offset_ss_cold offset_ff_hot
+Not run yet: stability_tt stability_ss_cold stability_ff_hot step_settled_a_tt ripple_tt ripple_ff_hot offset_ff_hot
