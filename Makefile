@@ -30,7 +30,7 @@ build/rtl/aalf_divider.vvp: rtl/aalf_divider.sv rtl/aalf_divider_cosim.sv rtl/bu
 
 help:
 	@echo "targets:"
-	@echo "  make sim       whole-filter step on transistors, prints corner_hz and dc_gain_db (about 8 min)"
+	@echo "  make sim       whole-filter step on transistors, prints corner_hz and dc_gain_db (about 11 min)"
 	@echo "  make test      the measurement tests"
 	@echo "  make signoff   signoff run, the project's sign-off"
 	@echo "  make rtl       builds the divider for d_cosim"

@@ -5,7 +5,7 @@ AALF step response, range A
 .include $ROOT/benches/step_run.spice
 
 * chgtol 1e-13 raises each step's charge error floor to 0.1 fC, which cuts the time points by a third
-* and leaves corner and gain unchanged. It stopped 2 of 3 settled mismatch steps, so only these
-* nominal steps take it.
+* and leaves corner and gain unchanged. It stopped 2 of 3 settled mismatch steps and the range B step
+* at tt, so only this step takes it.
 .option chgtol=1e-13
 .end

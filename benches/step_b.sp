@@ -3,9 +3,4 @@ AALF step response, range B
 .csparam tstop=12.55m tmax=2u twin=0.15m
 .include $ROOT/benches/filter_fixture.spice
 .include $ROOT/benches/step_run.spice
-
-* chgtol 1e-13 raises each step's charge error floor to 0.1 fC, which cuts the time points by a third
-* and leaves corner and gain unchanged. It stopped 2 of 3 settled mismatch steps, so only these
-* nominal steps take it.
-.option chgtol=1e-13
 .end

@@ -447,7 +447,7 @@ Time points of the whole-filter transient
    chgtol), so at the default 1e-14 the small nodes of the phase generator and the switches held every
    step to 0.01 fC.
 
-   Fix: the nominal step decks (step_a and step_b) run at chgtol 1e-13. The whole 400-clock range A step at tt then took 280,649
+   Fix: the nominal step decks ran at chgtol 1e-13. The whole 400-clock range A step at tt then took 280,649
    iterations, 55,588 accepted and 14,715 rejected points, against 469,981, 92,294 and 32,198 at the
    default, and 737 s of CPU time against 1292 s, both runs made at the same time with nine runs
    sharing the 8 cores (signoff sim, extracted array, 2026-12-25). The same step then read 249.61, 249.22 and 249.77 Hz
@@ -462,8 +462,11 @@ Time points of the whole-filter transient
    too-small step, at 3.340 ms (78 ns after a clock rise) and 5.125 ms (24 ns after a clock fall), where
    one of ten had stopped at the default (3.496 ms, 70 ns after a clock rise, make mc on commit c51ec71).
    Every such stop came inside the phase generator's burst after a clock edge, and the node behind it is
-   not known. The settled steps therefore keep the default, and so does every deck but step_a, step_b
-   and the offset bench, whose mismatch samples all ran.
+   not known. The settled steps therefore keep the default. After the top sources grew, the CI run of
+   commit aa52925 also stopped the range B step at tt at 2.320 ms with chgtol 1e-13, where the same deck
+   had run at every corner with the smaller top sources. Range B went back to the default, and only
+   step_a and the offset bench keep chgtol 1e-13, step_a having run at every corner in that CI run and
+   the offset bench in all 230 mismatch samples of that run and of make mc at tt and ss_cold.
 
 Offset bench cost
    A mismatch sample of the offset bench took about 220 s of CPU time at reltol 1e-4 with xtrtol left at

@@ -22,26 +22,29 @@ devices, from -20 to 85 C.
 
 ## Results
 
-Every figure below comes from one run: the CI sign-off run (`signoff run signoff/aalf.toml` in .ci/run)
-of commit 2e40df2 on a clean clone with a copy of the shared documents beside it, 2026-12-25. The
-first-integrator array is simulated from its extracted layout (capacitance only) in every bench that
-holds it, the other blocks from their schematics, and the SystemVerilog model is not built. The corners
-are the specification's: tt at 1.2 V and 25 C, ss_cold (ss, 1.08 V, -20 C, worst-case resistors and
-capacitors) and ff_hot (ff, 1.32 V, 85 C, best case). Ripple gives the worse of its two mismatch samples,
-offset the sigma of 30 mismatch samples.
+Every figure below comes from the CI sign-off run (`signoff run signoff/aalf.toml` in .ci/run) of
+commit aa52925 on a clean clone with a copy of the shared documents beside it, 2026-12-25, except the range
+B rows. In that run the range B step at tt stopped with a too-small step at chgtol 1e-13 (design notes),
+so range B now runs at the default, and its rows still come from the CI run of commit 2e40df2, made at
+the default before the top sources grew. The first-integrator array is simulated from its extracted layout (capacitance
+only) in every bench that holds it, the other blocks from their schematics, and the SystemVerilog model is
+not built. The corners are the specification's: tt at 1.2 V and 25 C, ss_cold (ss, 1.08 V, -20 C,
+worst-case resistors and capacitors) and ff_hot (ff, 1.32 V, 85 C, best case). Ripple gives the worse of
+its two mismatch samples, offset the sigma of 30 mismatch samples (100-sample sweeps are in
+mc/results_a.md).
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| range A corner (step fit) | 242.5 to 257.5 Hz | 249.62 | 249.22 | 249.77 | met |
+| range A corner (step fit) | 242.5 to 257.5 Hz | 249.61 | 249.22 | 249.77 | met |
 | range B corner (step fit) | 60.625 to 64.375 Hz | 62.487 | 62.494 | 62.468 | met |
 | range A DC gain | -0.2 to 0.2 dB | -0.089 | -0.128 | -0.059 | met |
 | range B DC gain | -0.2 to 0.2 dB | -0.036 | -0.045 | -0.030 | met |
-| supply ripple rejection, 20 mV at 1 kHz | at least 46 dB (stretch 60) | 73.8 | 76.3 | 69.5 | met, stretch too |
-| input noise, 0.5 to 250 Hz (estimate) | at most 60 uVrms | 52.0 | - | - | met, estimate |
+| supply ripple rejection, 20 mV at 1 kHz | at least 46 dB (stretch 60) | 74.2 | 77.5 | 69.3 | met, stretch too |
+| input noise, 0.5 to 250 Hz (estimate) | at most 60 uVrms | 51.4 | - | - | met, estimate |
 | supply current, range A | at most 36 uA | 25.3 | - | - | met |
 | output offset, sigma | at most 3 mV | 1.56 | - | - | met |
-| OTA1 / OTA2 differential phase margin | at least 60 deg | 81.4 / 84.7 | 83.3 / 85.7 | 78.8 / 83.3 | met |
-| CMFB1 / CMFB2 phase margin | at least 45 deg | 87.2 / 90.0 | 88.1 / 90.2 | 86.6 / 90.0 | met |
+| OTA1 / OTA2 differential phase margin | at least 60 deg | 81.4 / 84.7 | 83.3 / 85.6 | 78.8 / 83.3 | met |
+| CMFB1 / CMFB2 phase margin | at least 45 deg | 88.8 / 91.0 | 89.4 / 91.1 | 88.4 / 91.0 | met |
 | bias start-up from a 100 us ramp | at most 200 us | 84.4 | 86.8 | 83.0 | met |
 | alias (127.95 kHz tone against 50 Hz) | at least 20 dB | - | - | - | not measured: needs the model |
 | model against extracted transistors | within 1.5 % | - | - | - | not measured: no model |
@@ -51,28 +54,30 @@ Rows of the project's own, from the same run:
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| integrator 1 / 2 summing node against vcmi at the end, range A | within 50 mV | -1.9 / -1.1 | -2.1 / -1.9 | 1.8 / -1.6 |
+| integrator 1 / 2 summing node against vcmi at the end, range A | within 50 mV | -1.6 / -2.2 | -1.9 / -2.2 | 1.5 / -1.0 |
 | the same, range B | within 50 mV | 0.5 / -4.2 | -2.7 / -3.2 | 18.6 / -8.1 |
-| the same 0.1 ms after release, range A | within 50 mV | -3.7 / -2.8 | 0.0 / -0.4 | -9.7 / -7.2 |
+| the same 0.1 ms after release, range A | within 50 mV | -5.4 / -4.4 | -1.2 / -1.3 | -11.3 / -8.6 |
 | the same 0.1 ms after release, range B | within 50 mV | -7.0 / -6.6 | -1.4 / -1.3 | -22.3 / -21.4 |
 | shortest p1 pulse of the record, range A / B | at least 3.75 us | 3.857 / 3.859 | 3.842 / 3.819 | 3.866 / 3.863 |
 | vcmo / vcmi against VDD/2 and VDD/4 through reset | within 5 mV | 0.016 / 0.034 | 0.003 / 0.008 | 0.204 / 0.223 |
-| output common mode at the end of reset | within 20 mV | 2.21 | -2.65 | 8.99 |
+| output common mode at the end of reset | within 20 mV | 3.09 | -1.34 | 9.95 |
 | phase non-overlap | 20 to 150 ns | 45.5 | 62.2 | 37.1 |
 | early-phase lead | at least 10 ns | 21.2 | 29.4 | 17.2 |
 | slowest phase edge, 10 to 90 % | at most 20 ns | 1.67 | 2.73 | 1.31 |
 | OTA1 / OTA2 transfer settling to 0.01 % | at most 3.5 us | 0.26 / 0.35 | 0.37 / 0.51 | 0.17 / 0.23 |
 | OTA1 / OTA2 gain-boost loop phase margin | at least 45 deg | 72.4 / 72.5 | 72.9 / 73.0 | 71.1 / 71.2 |
-| smallest saturation margin at the corner's supply | at least 50 mV | 76.1 | 58.2 | 101.0 |
-| the same at 1.08 V / 1.32 V | at least 50 mV | 69.2 / 82.5 | 58.2 / 91.1 | 83.7 / 101.0 |
-| OTA1 / OTA2 output range per side at 1.08 V | at least 165 mV | 263.3 / 263.6 | 300.3 / 302.9 | 171.6 / 170.4 |
-| offset without mismatch (floor and layout) | within 0.3 mV | -0.0017 | - | - |
+| smallest saturation margin at the corner's supply | at least 50 mV | 76.1 | 58.3 | 101.0 |
+| the same at 1.08 V / 1.32 V | at least 50 mV | 69.2 / 82.5 | 58.3 / 91.1 | 83.7 / 101.0 |
+| OTA1 / OTA2 output range per side at 1.08 V | at least 165 mV | 271.5 / 272.1 | 327.3 / 327.8 | 179.3 / 179.4 |
+| offset without mismatch (floor and layout) | within 0.3 mV | -0.0014 | - | - |
 | first-integrator array's charge gain, extracted | 0.99 to 1.01 | 0.9975 | 0.9977 | 0.9972 |
 
 The same runs applied the planted faults to copies: the phase generator with its p1 and p1e drivers
 swapped failed the early-lead row, and the drawn array with Cinp's top plate left open failed the array's
-charge-gain row, as each must. The verdict of signoff/aalf.toml was SIGNOFF OPEN, everything that failed
-being on signoff/pending, and that of signoff/aalf_int1_array.toml SIGNOFF PASS.
+charge-gain row, as each must. The verdict of signoff/aalf.toml was SIGNOFF FAIL, because the range B
+step at tt stopped, and every other failure was on signoff/pending. That of
+signoff/aalf_int1_array.toml was SIGNOFF PASS. The whole CI has not been run again since range B went
+back to the default charge tolerance.
 
 ## Design
 
@@ -137,6 +142,7 @@ make signoff                          # signoff run, the project's sign-off
 make help                             # targets and variables
 make crossings                        # each block's shortest bench at the crossings, crossings/results.md
 make mc RANGE=A                       # fixed-seed mismatch sweeps, mc/results_a.md (hours on 8 cores)
+make mc RANGE=A BENCHES=offset        # reruns only the offset sweeps and keeps the others' logs
 make layout                           # draws the first-integrator array, DRC, own rule script, LVS, extraction
 ```
 
@@ -239,20 +245,24 @@ the fitted response on the unit circle.
 
 ## Run time
 
-T, one 400-clock range A transient of the whole filter on one thread, took 457 s of CPU time (7.6 min,
-step_a at tt with the extracted array, `signoff sim` of 2026-12-25, 495 s from start to end while other
-runs shared the cores). The whole-filter benches run at gear, reltol 1e-3, with xtrtol set back to 7,
-which the new phase generator allows; the first generator needed reltol 1e-4 and took 27 min. The CI run
-above took 1915 s (32 min) on 8 cores from start to end, `signoff run signoff/aalf.toml` 1869 s of it, with
-a mismatch sweep (`make mc`) running beside it at the lowest priority. Inside it each range A step took
-651 to 717 s, each range B step 808 to 896 s and each ripple sample 742 to 779 s. The CI run of the same
-work one commit earlier, with the startup bench at xtrtol 7, took 1356 s and stopped the startup bench at
-ff_hot (design notes). Both T and the CI time are over the plan's 5 and 30 minutes, and stand on
-signoff/pending as run_time. `make sim` takes about T.
+T, one 400-clock range A transient of the whole filter on one thread, took 645 s of CPU time (10.7 min,
+step_a at tt with the extracted array, `signoff sim` of commit aa52925, 2026-12-25, with four to five other
+runs sharing the 8 cores). The step runs at gear, reltol 1e-3, xtrtol 7 and chgtol 1e-13, and took 280,649
+Newton iterations, against 469,981 for the same record at the default chgtol (design notes). That is 2.3 ms
+an iteration. The earlier measurement of 457 s at the default chgtol (commit 2e40df2) came to about 1 ms
+an iteration, so this machine now takes about twice as long for the same count, and the count is the
+figure to compare between runs.
+
+The CI run of commit aa52925 on a clean clone took 3212 s (54 min) on 8 cores from start to end,
+`signoff run signoff/aalf.toml` 3092 s of it, with four mismatch runs of make mc at low priority and
+up to two short bench runs beside it. Inside it each range A step
+took 939 to 1089 s, the range B steps at ss_cold and ff_hot 1340 and 1403 s, each ripple sample 1713 to
+1985 s and each start-up run 544 to 593 s. Both T and the CI time are over the plan's 5 and 30 minutes,
+and stand on signoff/pending as run_time. `make sim` takes about T.
 
 ## Documents
 
 doc/design_review.rst holds the reviews of the plan, of the first landing and of the phase generator and
 reset proposals, and doc/design_notes.rst every design failure met, with its cause and fix, and the tool
 facts learned. crossings/results.md and mc/results_a.md, mc/results_b.md are the generated results of
-`make crossings` and `make mc`, failures included, each naming the commit it ran on.
+`make crossings` and `make mc`, failures included, each naming the commit its runs were made on.
