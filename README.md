@@ -58,7 +58,7 @@ Rows of the project's own, from the same run:
 | the same, range B | within 50 mV | 0.5 / -4.2 | -2.7 / -3.2 | 18.6 / -8.1 |
 | the same 0.1 ms after release, range A | within 50 mV | -5.4 / -4.4 | -1.2 / -1.3 | -11.3 / -8.6 |
 | the same 0.1 ms after release, range B | within 50 mV | -7.0 / -6.6 | -1.4 / -1.3 | -22.3 / -21.4 |
-| shortest p1 pulse of the record, range A / B | at least 3.75 us | 3.857 / 3.859 | 3.842 / 3.819 | 3.866 / 3.863 |
+| shortest p1 pulse of the record, range A / B | at least 3.75 us | 3.835 / 3.859 | 3.833 / 3.819 | 3.864 / 3.863 |
 | vcmo / vcmi against VDD/2 and VDD/4 through reset | within 5 mV | 0.016 / 0.034 | 0.003 / 0.008 | 0.204 / 0.223 |
 | output common mode at the end of reset | within 20 mV | 3.09 | -1.34 | 9.95 |
 | phase non-overlap | 20 to 150 ns | 45.5 | 62.2 | 37.1 |
