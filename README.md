@@ -210,12 +210,13 @@ bench (benches/int1_array_charge.sp). LVS merges parallel capacitors and compare
 | charge gain at tt, ss_cold, ff_hot (extracted, limit 0.99 to 1.01) | 0.99746, 0.99770, 0.99722 |
 | charge gain on the schematic at the same corners | 0.99992, 0.9999, 0.99994 |
 | largest difference of mirrored couplings, phase lines / any net | 0 at the netlist's printed digits / 0.03 fF |
-| offset without mismatch at tt, ss_cold, ff_hot (limit -0.3 to 0.3 mV) | -0.0014, -0.0017, -0.0017 mV |
+| offset without mismatch at tt, ss_cold, ff_hot (limit -0.3 to 0.3 mV) | -0.0014, -0.0013, -0.0019 mV |
 
 The array's figures come from `signoff run signoff/aalf_int1_array.toml` on 2026-12-25 (SIGNOFF PASS, 10 s
 on 8 cores with the planted fault, and the same figures in the CI run of 2e40df2), from `signoff sim ... --schematic` for the schematic row, and from
 its extracted netlist for the couplings. The offset comes from `signoff sim signoff/aalf.toml offset_floor`
-at each corner on 2026-12-25, with the extracted array in the whole filter. The extracted array's
+at each corner on 2026-12-25 with the bench at xtrtol 7 and chgtol 1e-13 (commit 6c6f896), with the
+extracted array in the whole filter. The extracted array's
 charge gain reads 0.25 % low, partly because its netlist adds about 1.7 fF between the plates of each CA
 unit and about 1.1 fF between those of each input or feedback unit. Whole-filter benches simulate the
 extracted array.
