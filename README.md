@@ -25,8 +25,8 @@ devices, from -20 to 85 C.
 Every figure below comes from the CI sign-off run (`signoff run signoff/aalf.toml` in .ci/run) of
 commit aa52925 on a clean clone with a copy of the shared documents beside it, 2026-12-25, except the range
 B rows. In that run the range B step at tt stopped with a too-small step at chgtol 1e-13 (design notes),
-so range B now runs at the default, and its rows still come from the CI run of commit 2e40df2, made at
-the default before the top sources grew. The first-integrator array is simulated from its extracted layout (capacitance
+so range B now runs at the default, and its rows come from `signoff sim signoff/aalf.toml step_b` at
+that setting, with the deck of commit 4ccab3d, on the same day. The first-integrator array is simulated from its extracted layout (capacitance
 only) in every bench that holds it, the other blocks from their schematics, and the SystemVerilog model is
 not built. The corners are the specification's: tt at 1.2 V and 25 C, ss_cold (ss, 1.08 V, -20 C,
 worst-case resistors and capacitors) and ff_hot (ff, 1.32 V, 85 C, best case). Ripple gives the worse of
@@ -36,7 +36,7 @@ mc/results_a.md).
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
 | range A corner (step fit) | 242.5 to 257.5 Hz | 249.61 | 249.22 | 249.77 | met |
-| range B corner (step fit) | 60.625 to 64.375 Hz | 62.487 | 62.494 | 62.468 | met |
+| range B corner (step fit) | 60.625 to 64.375 Hz | 62.486 | 62.494 | 62.469 | met |
 | range A DC gain | -0.2 to 0.2 dB | -0.089 | -0.128 | -0.059 | met |
 | range B DC gain | -0.2 to 0.2 dB | -0.036 | -0.045 | -0.030 | met |
 | supply ripple rejection, 20 mV at 1 kHz | at least 46 dB (stretch 60) | 74.2 | 77.5 | 69.3 | met, stretch too |
@@ -55,9 +55,9 @@ Rows of the project's own, from the same run:
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | integrator 1 / 2 summing node against vcmi at the end, range A | within 50 mV | -1.6 / -2.2 | -1.9 / -2.2 | 1.5 / -1.0 |
-| the same, range B | within 50 mV | 0.5 / -4.2 | -2.7 / -3.2 | 18.6 / -8.1 |
+| the same, range B | within 50 mV | 1.4 / -5.4 | -2.9 / -3.0 | 21.1 / -11.4 |
 | the same 0.1 ms after release, range A | within 50 mV | -5.4 / -4.4 | -1.2 / -1.3 | -11.3 / -8.6 |
-| the same 0.1 ms after release, range B | within 50 mV | -7.0 / -6.6 | -1.4 / -1.3 | -22.3 / -21.4 |
+| the same 0.1 ms after release, range B | within 50 mV | -8.7 / -8.2 | -2.2 / -2.0 | -25.7 / -24.8 |
 | shortest p1 pulse of the record, range A / B | at least 3.75 us | 3.835 / 3.859 | 3.833 / 3.819 | 3.864 / 3.863 |
 | vcmo / vcmi against VDD/2 and VDD/4 through reset | within 5 mV | 0.016 / 0.034 | 0.003 / 0.008 | 0.204 / 0.223 |
 | output common mode at the end of reset | within 20 mV | 3.09 | -1.34 | 9.95 |
@@ -77,7 +77,7 @@ swapped failed the early-lead row, and the drawn array with Cinp's top plate lef
 charge-gain row, as each must. The verdict of signoff/aalf.toml was SIGNOFF FAIL, because the range B
 step at tt stopped, and every other failure was on signoff/pending. That of
 signoff/aalf_int1_array.toml was SIGNOFF PASS. The whole CI has not been run again since range B went
-back to the default charge tolerance.
+back to the default charge tolerance, and that step alone then ran at every corner.
 
 ## Design
 
