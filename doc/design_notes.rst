@@ -464,7 +464,8 @@ Time points of the whole-filter transient
    Every such stop came inside the phase generator's burst after a clock edge, and the node behind it is
    not known. The settled steps therefore keep the default. After the top sources grew, the CI run of
    commit aa52925 also stopped the range B step at tt at 2.320 ms with chgtol 1e-13, where the same deck
-   had run at every corner with the smaller top sources. Range B went back to the default, and only
+   had run at every corner with the smaller top sources. Range B went back to the default, where it then
+   ran at every corner and read 62.486, 62.494 and 62.469 Hz (step_b, signoff sim, 2026-12-25), and only
    step_a and the offset bench keep chgtol 1e-13, step_a having run at every corner in that CI run and
    the offset bench in all 230 mismatch samples of that run and of make mc at tt and ss_cold.
 
