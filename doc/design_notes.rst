@@ -447,27 +447,28 @@ Time points of the whole-filter transient
    chgtol), so at the default 1e-14 the small nodes of the phase generator and the switches held every
    step to 0.01 fC.
 
-   Fix: the nominal step decks ran at chgtol 1e-13. The whole 400-clock range A step at tt then took 280,649
-   iterations, 55,588 accepted and 14,715 rejected points, against 469,981, 92,294 and 32,198 at the
-   default, and 737 s of CPU time against 1292 s, both runs made at the same time with nine runs
-   sharing the 8 cores (signoff sim, extracted array, 2026-12-25). The same step then read 249.61, 249.22 and 249.77 Hz
-   and -0.0891, -0.1276 and -0.0592 dB at tt, ss_cold and ff_hot, against 249.62, 249.22 and 249.77 Hz and
-   -0.089, -0.128 and -0.059 dB in the CI run of commit 2e40df2, and the range B step 62.485, 62.493 and
-   62.469 Hz and -0.0358, -0.0447 and -0.0306 dB against 62.487, 62.494 and 62.468 Hz and -0.036, -0.045
-   and -0.030 dB (signoff sim, extracted array, 2026-12-25). chgtol 1e-12 stopped with a too-small step at
-   tt, 0.988 ms into the record. The ripple bench keeps the default, because its residual of a few uV
-   moved with the floor: its two ss_cold samples read 75.44 and 70.09 dB at chgtol 1e-13 against 76.32
-   and 78.71 dB at the default (ripple, signoff sim, 2026-12-25). The settled range A step of make mc
-   also took chgtol 1e-13 at first, and two of its first three mismatch samples at tt stopped with a
-   too-small step, at 3.340 ms (78 ns after a clock rise) and 5.125 ms (24 ns after a clock fall), where
-   one of ten had stopped at the default (3.496 ms, 70 ns after a clock rise, make mc on commit c51ec71).
-   Every such stop came inside the phase generator's burst after a clock edge, and the node behind it is
-   not known. The settled steps therefore keep the default. After the top sources grew, the CI run of
-   commit aa52925 also stopped the range B step at tt at 2.320 ms with chgtol 1e-13, where the same deck
-   had run at every corner with the smaller top sources. Range B went back to the default, where it then
-   ran at every corner and read 62.486, 62.494 and 62.469 Hz (step_b, signoff sim, 2026-12-25), and only
-   step_a and the offset bench keep chgtol 1e-13, step_a having run at every corner in that CI run and
-   the offset bench in all 230 mismatch samples of that run and of make mc at tt and ss_cold.
+   Fix: the nominal step decks ran at chgtol 1e-13. The whole 400-clock range A step at tt then took
+   280,649 iterations, 55,588 accepted and 14,715 rejected points, against 469,981, 92,294 and 32,198 at
+   the default, and 737 s of CPU time against 1292 s, both runs made at the same time with nine runs
+   sharing the 8 cores (signoff sim, extracted array, 2026-12-25). The same step then read 249.61, 249.22
+   and 249.77 Hz and -0.0891, -0.1276 and -0.0592 dB at tt, ss_cold and ff_hot, against 249.62, 249.22 and
+   249.77 Hz and -0.089, -0.128 and -0.059 dB in the CI run of commit 2e40df2, and the range B step
+   62.485, 62.493 and 62.469 Hz and -0.0358, -0.0447 and -0.0306 dB against 62.487, 62.494 and 62.468 Hz
+   and -0.036, -0.045 and -0.030 dB (signoff sim, extracted array, 2026-12-25). chgtol 1e-12 stopped with
+   a too-small step at tt, 0.988 ms into the record. The ripple bench keeps the default, because its
+   residual of a few uV moved with the floor: its two ss_cold samples read 75.44 and 70.09 dB at chgtol
+   1e-13 against 76.32 and 78.71 dB at the default (ripple, signoff sim, 2026-12-25). The settled range A
+   step of make mc also took chgtol 1e-13 at first, and two of its first three mismatch samples at tt
+   stopped with a too-small step, at 3.340 ms (78 ns after a clock rise) and 5.125 ms (24 ns after a clock
+   fall), where one of ten had stopped at the default (3.496 ms, 70 ns after a clock rise, make mc on
+   commit c51ec71). Every such stop came inside the phase generator's burst after a clock edge, and the
+   node behind it is not known. The settled steps therefore keep the default. After the top sources grew,
+   the CI run of commit aa52925 also stopped the range B step at tt at 2.320 ms with chgtol 1e-13, where
+   the same deck had run at every corner with the smaller top sources. Range B went back to the default,
+   where it then ran at every corner and read 62.486, 62.494 and 62.469 Hz (step_b, signoff sim,
+   2026-12-25), and only step_a and the offset bench keep chgtol 1e-13, step_a having run at every corner
+   in that CI run and the offset bench in all 230 mismatch samples of that run and of make mc at tt and
+   ss_cold.
 
 Offset bench cost
    A mismatch sample of the offset bench took about 220 s of CPU time at reltol 1e-4 with xtrtol left at

@@ -22,16 +22,16 @@ devices, from -20 to 85 C.
 
 ## Results
 
-Every figure below comes from the CI sign-off run (`signoff run signoff/aalf.toml` in .ci/run) of
-commit aa52925 on a clean clone with a copy of the shared documents beside it, 2026-12-25, except the range
-B rows. In that run the range B step at tt stopped with a too-small step at chgtol 1e-13 (design notes),
-so range B now runs at the default, and its rows come from `signoff sim signoff/aalf.toml step_b` at
-that setting, with the deck of commit 4ccab3d, on the same day. The first-integrator array is simulated from its extracted layout (capacitance
-only) in every bench that holds it, the other blocks from their schematics, and the SystemVerilog model is
-not built. The corners are the specification's: tt at 1.2 V and 25 C, ss_cold (ss, 1.08 V, -20 C,
-worst-case resistors and capacitors) and ff_hot (ff, 1.32 V, 85 C, best case). Ripple gives the worse of
-its two mismatch samples, offset the sigma of 30 mismatch samples (100-sample sweeps are in
-mc/results_a.md).
+Every figure below comes from the CI sign-off run (`signoff run signoff/aalf.toml` in .ci/run) of commit
+aa52925 on a clean clone with a copy of the shared documents beside it, 2026-12-25, except the range B
+rows. In that run the range B step at tt stopped with a too-small step at chgtol 1e-13 (design notes), so
+range B now runs at the default, and its rows come from `signoff sim signoff/aalf.toml step_b` at that
+setting, with the deck of commit 4ccab3d, on the same day. The first-integrator array is simulated from
+its extracted layout (capacitance only) in every bench that holds it, the other blocks from their
+schematics, and the SystemVerilog model is not built. The corners are the specification's: tt at 1.2 V and
+25 C, ss_cold (ss, 1.08 V, -20 C, worst-case resistors and capacitors) and ff_hot (ff, 1.32 V, 85 C, best
+case). Ripple gives the worse of its two mismatch samples, offset the sigma of 30 mismatch samples
+(100-sample sweeps are in mc/results_a.md).
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
@@ -254,12 +254,12 @@ an iteration. The earlier measurement of 457 s at the default chgtol (commit 2e4
 an iteration, so this machine now takes about twice as long for the same count, and the count is the
 figure to compare between runs.
 
-The CI run of commit aa52925 on a clean clone took 3212 s (54 min) on 8 cores from start to end,
-`signoff run signoff/aalf.toml` 3092 s of it, with four mismatch runs of make mc at low priority and
-up to two short bench runs beside it. Inside it each range A step
-took 939 to 1089 s, the range B steps at ss_cold and ff_hot 1340 and 1403 s, each ripple sample 1713 to
-1985 s and each start-up run 544 to 593 s. Both T and the CI time are over the plan's 5 and 30 minutes,
-and stand on signoff/pending as run_time. `make sim` takes about T.
+The CI run of commit aa52925 on a clean clone took 3212 s (54 min) on 8 cores from start to end, `signoff
+run signoff/aalf.toml` 3092 s of it, with four mismatch runs of make mc at low priority and up to two
+short bench runs beside it. Inside it each range A step took 939 to 1089 s, the range B steps at ss_cold
+and ff_hot 1340 and 1403 s, each ripple sample 1713 to 1985 s and each start-up run 544 to 593 s. Both T
+and the CI time are over the plan's 5 and 30 minutes, and stand on signoff/pending as run_time. `make sim`
+takes about T.
 
 ## Documents
 
