@@ -95,19 +95,38 @@ ldc1n s1n break1n 1e12
 ldc2p s2p break2p 1e12
 ldc2n s2n break2n 1e12
 rbreak1p break1p drive1p 1
-rbreak1n break1n vcmi 1
+rbreak1n break1n hold1n 1
 rbreak2p break2p drive2p 1
-rbreak2n break2n vcmi 1
-vdrive1 drive1p vcmi dc 0
-vdrive2 drive2p vcmi dc 0
+rbreak2n break2n hold2n 1
+vdrive1 drive1p hold1p dc 0
+vdrive2 drive2p hold2p dc 0
 
-* each cmfb node is held at vbcm plus a fixed offset, the settled level that the clocked CMFB reaches
+* differential dc feedback
+* The hold sources close each differential loop at DC through the breaks, with unity gain and the
+* summing nodes' common mode at vcmi. Without them the loop is open at DC, and a mismatch offset times
+* the open-loop gain rails the outputs. At 10 Hz a break carries about 1e-5 of its integrating
+* capacitor's current, so the loop gain does not see them. The swing bench sets their gain to 0.
+ehold1p hold1p vcmi o1n o1p 0.5
+ehold1n hold1n vcmi o1p o1n 0.5
+ehold2p hold2p vcmi o2n o2p 0.5
+ehold2n hold2n vcmi o2p o2n 0.5
+
+* common-mode dc feedback
+* Each cmfb node is held through its break at vbcm plus an offset, and the ecmservo pair adds 10 times
+* its output common mode's error from the clocked level. A servo carries under 1 % of the sense
+* capacitors' current at 10 Hz and under 1e-4 at 100 Hz. The swing bench sets its gain to 0.
 lcm1 cmx1 breakcm1 1e12
 lcm2 cmx2 breakcm2 1e12
 rbreakcm1 breakcm1 cmhold1 1
 rbreakcm2 breakcm2 cmhold2 1
-vcmhold1 cmhold1 vbcm dc 0
-vcmhold2 cmhold2 vbcm dc 0
+vcmhold1 cmhold1 servo1 dc 0
+vcmhold2 cmhold2 servo2 dc 0
+ecmservo1p servo1 servomid1 o1p cmtarget1 5
+ecmservo1n servomid1 vbcm o1n cmtarget1 5
+ecmservo2p servo2 servomid2 o2p cmtarget2 5
+ecmservo2n servomid2 vbcm o2n cmtarget2 5
+vcmtarget1 cmtarget1 0 dc {vdd/2}
+vcmtarget2 cmtarget2 0 dc {vdd/2}
 
 .control
 set num_threads=1
@@ -155,54 +174,16 @@ foreach inductor ldc1p ldc1n ldc2p ldc2n lcm1 lcm2
   alter $inductor = 1e12
 end
 
-* dc holds
-* The output common mode is about 3000 times as sensitive to cmfb as the level that a transient can
-* read, so each hold is set by bisection until .op puts the outputs at the clocked common mode.
+* clocked common mode, which each bench's dc holds must reproduce
 setplot const
 let target1 = {$tranplot}.settledcm1
 let target2 = {$tranplot}.settledcm2
-let low1 = {$tranplot}.clockedcmfb1 - {$tranplot}.settledbcm - 0.01
-let high1 = low1 + 0.02
-let low2 = {$tranplot}.clockedcmfb2 - {$tranplot}.settledbcm - 0.01
-let high2 = low2 + 0.02
-let step = 0
-while step < 30
-  let middle1 = (low1 + high1)/2
-  let middle2 = (low2 + high2)/2
-  alter vcmhold1 dc = middle1
-  alter vcmhold2 dc = middle2
-  op
-  set opplot = $curplot
-  setplot const
-  let cm1 = ({$opplot}.v(o1p) + {$opplot}.v(o1n))/2
-  let cm2 = ({$opplot}.v(o2p) + {$opplot}.v(o2n))/2
-  if cm1 > target1
-    let low1 = middle1
-  else
-    let high1 = middle1
-  end
-  if cm2 > target2
-    let low2 = middle2
-  else
-    let high2 = middle2
-  end
-  destroy $opplot
-  let step = step + 1
-end
-let hold1 = (low1 + high1)/2
-let hold2 = (low2 + high2)/2
-alter vcmhold1 dc = hold1
-alter vcmhold2 dc = hold2
-
-* the hold must lie inside its bracket, within a few uV of the clocked average
-let cmfb1_hold_uv = (hold1 + {$tranplot}.settledbcm - {$tranplot}.clockedcmfb1)*1e6
-let cmfb2_hold_uv = (hold2 + {$tranplot}.settledbcm - {$tranplot}.clockedcmfb2)*1e6
+let offset1 = {$tranplot}.clockedcmfb1 - {$tranplot}.settledbcm
+let offset2 = {$tranplot}.clockedcmfb2 - {$tranplot}.settledbcm
 let ota1_out_cm_mv = (target1 - {$tranplot}.settledcmo)*1e3
 let ota2_out_cm_mv = (target2 - {$tranplot}.settledcmo)*1e3
 let ota1_cm_drift_uv = (target1 - {$tranplot}.earliercm1)*1e6
 let ota2_cm_drift_uv = (target2 - {$tranplot}.earliercm2)*1e6
-echo "cmfb1_hold_uv = $&cmfb1_hold_uv"
-echo "cmfb2_hold_uv = $&cmfb2_hold_uv"
 echo "ota1_out_cm_mv = $&ota1_out_cm_mv"
 echo "ota2_out_cm_mv = $&ota2_out_cm_mv"
 echo "ota1_cm_drift_uv = $&ota1_cm_drift_uv"

@@ -1,6 +1,7 @@
 AALF saturation margin of every saturated device of both OTAs and the bias
 
 .include $ROOT/benches/ota_loads.spice
+.include $ROOT/benches/ota_dc_loops.spice
 
 .control
 * vds - vdss at the operating point

@@ -1,6 +1,7 @@
 AALF loop gain and phase margin of both OTAs and their boost loops with their integrator loads
 
 .include $ROOT/benches/ota_loads.spice
+.include $ROOT/benches/ota_dc_loops.spice
 
 * boost loop probes
 * each boost loop is broken at its amplifier's output by the OTA's own zero-volt source, with a shunt
@@ -101,16 +102,19 @@ foreach loop 1 2 3 4 5 6 7 8
   alter @iboost2p[acmag] = 0
   alter @iboost2n[acmag] = 0
 
+  * The differential loops are read from the difference of both sides. With mismatch the injection
+  * also moves the common mode, and at low frequency the common-mode loop holds that back far less
+  * than the differential loop holds its own part, so one side alone mostly reads the common mode.
   if $loop = 1
-    let vx = {$vplot}.v(s1p)
-    let vy = {$vplot}.v(g1p)
-    let jy = -i(vprobe1p)
+    let vx = ({$vplot}.v(s1p) - {$vplot}.v(s1n))/2
+    let vy = ({$vplot}.v(g1p) - {$vplot}.v(g1n))/2
+    let jy = -(i(vprobe1p) - i(vprobe1n))/2
     set file = loop1.dat
   end
   if $loop = 2
-    let vx = {$vplot}.v(s2p)
-    let vy = {$vplot}.v(g2p)
-    let jy = -i(vprobe2p)
+    let vx = ({$vplot}.v(s2p) - {$vplot}.v(s2n))/2
+    let vy = ({$vplot}.v(g2p) - {$vplot}.v(g2n))/2
+    let jy = -(i(vprobe2p) - i(vprobe2n))/2
     set file = loop2.dat
   end
   if $loop = 3
