@@ -144,6 +144,8 @@ Stability operating point from the clocked CMFB
    resolves, so the offset is set by bisection until .op puts the outputs at the clocked common mode. It
    lands 28 to 290 uV below the clocked average of cmfb. That difference was not examined; the summing
    nodes' common mode, which floats in the transient and is held at vcmi in .op, is one candidate.
+   The stability and saturation benches now set the holds with a DC servo instead (see 'OTA load
+   benches at ss_cold on a transient operating point').
 
 Output common mode after the headroom changes
    With the top-source replica diode-connected, the startup bench reads the output common mode's
@@ -259,6 +261,62 @@ Startup bench operating point lost at ss_cold
    without its kick switch, so it was only just failing. Fix: itl1 = 1000 in the bench, with which
    dynamic gmin stepping converges at all three corners and the reset rows are met again (outputs 2.2,
    -2.7 and 9.0 mV from vcmo at tt, ss_cold and ff_hot).
+
+OTA load benches at ss_cold on a transient operating point
+   The CI run noted under 'Startup bench stopped at ff_hot at the loose settings' found the stability,
+   saturation and swing benches at ss_cold converging only through ngspice's transient fallback. In the
+   stability bench at ss_cold (signoff sim, schematic, commit f8a80a9, 2026-12-25) two of the 30 .op runs
+   that bisected the cmfb holds failed dynamic gmin, true gmin and source stepping, and ngspice took the
+   end of a short transient as their operating point. The 1 TH holds cannot settle in it, so both steps
+   compared a wrong output common mode and the bisection closed on wrong holds. An .op after it, in a
+   scratch copy of the deck, put the outputs' common mode 20.3 and 18.0 mV above the clocked level
+   (0.5577 and 0.5554 V against 0.5375 V). Every later analysis of the three benches at ss_cold ran
+   there, and the swing bench read its ranges from rest points 18 to 21 mV high.
+
+   Plain Newton from the initial guess converged in 3 of the 528 operating points that the runs before
+   the change solved (.op, .ac, .dc and the transients' first points). In a scratch deck of the bias and
+   one OTA it ended in NaN, so the benches rested on gmin stepping, which failed now and then. One
+   unchanged .op repeated 40 times in a scratch copy of the saturation bench (tt, 1.08 V) failed every
+   second time, each time after a converged one, and never once the plain Newton attempt was skipped.
+
+   Fix, in the stability and saturation benches (benches/ota_dc_loops.spice): each cmfb hold is closed
+   into a DC loop, a servo that adds 10 times the output common mode's error from the clocked level
+   through the same 1 TH break, so one .op replaces the 30 of the bisection and puts the outputs within
+   30 uV of the clocked level, a few uV in most runs. Each .op starts with dynamic gmin stepping
+   (``optran 0 1 1 0 10u 0``), and the transient fallback is off, so an .op that fails stops the bench.
+   Nodesets on vcmo and vcmi, an itl1 of 1000 or an itl2 of 200 in place of this only moved the failures
+   from one mismatch sample to another. No .op failed in the runs below or in the 30 mismatch samples of
+   the next block. The transient that sets the clocked level still starts from ngspice's own operating
+   point, which fell back to a transient once (tt, mismatch sample 7). That sets only where the 172 us
+   transient starts. Its common mode then moved 2.2 uV between the last two clocks, as in the other
+   samples, but a rerun from a converged start (in the next block) read it 0.26 mV higher, with the
+   margins the same within 0.0004 deg. The swing bench needs the loops open for its sweep and keeps the
+   bisection with ngspice's own method, because with plain Newton skipped its open-loop .op runs failed
+   at ss_cold (51 error messages in a trial run). One of its steps at ss_cold still falls back to a
+   transient, and this time the bisection landed within 0.3 mV of the clocked level anyway. That is not
+   fixed.
+
+   The figures below are from signoff sim (schematic, 2026-12-25), before on commit f8a80a9 and after on
+   the change described here. The operating points moved only at ss_cold, where they were wrong before.
+
+   =========================================  ===================  ===================
+   figure                                     before               after
+   =========================================  ===================  ===================
+   saturation margin, ss_cold (mV)            58.195               58.250
+   saturation margin, other points (mV)       69.171 to 101.04     the same
+   OTA1 / OTA2 range at 1.08 V, tt (mV)       263.35 / 263.59      263.16 / 264.28
+   the same, ss_cold (mV)                     300.26 / 302.89      320.75 / 320.83
+   the same, ff_hot (mV)                      171.57 / 170.44      170.58 / 170.31
+   =========================================  ===================  ===================
+
+   The ranges at tt and ff_hot moved by up to 1.0 mV all the same. The swing bench reads them from a
+   numerical derivative of a sweep in 0.5 uV steps, and it now carries zero-gain sources that change its
+   matrix. That spread was not examined further.
+
+   The three benches also ran at the four other crossings of make crossings (signoff sim
+   crossings/aalf_crossings.toml, schematic, 2026-12-25) with no failed .op. The saturation margin at
+   ss_cold with bcs passives reads 49.733 mV, against 49.735 mV in crossings/results.md, so that crossing
+   stays 0.27 mV short of the project's 50 mV.
 
 Phases and divider
 ------------------
@@ -501,7 +559,8 @@ Startup bench stopped at ff_hot at the loose settings
    and ff_hot, in 191 to 205 s (signoff sim, schematic, 2026-12-25). The same CI run also noted that the
    operating points of one ripple sample at ss_cold and of the stability, saturation and swing benches at
    ss_cold converged only through ngspice's transient fallback. Their figures were within their rows.
-   The cause was not looked into.
+   The cause in the three OTA load benches is described under 'OTA load benches at ss_cold on a
+   transient operating point'. The ripple sample's was not looked into.
 
 Mismatch sweeps
 ---------------
@@ -512,9 +571,60 @@ Phase margins with mismatch not measured
    ss_cold, -168 deg at ff_hot at the lowest frequency). Cause: the bench holds each summing node at vcmi
    through a 1 TH inductor, which leaves the differential loop open at DC, so a mismatch offset times the
    open-loop gain rails the outputs and the loop is probed at a wrong operating point. Without mismatch
-   both halves are alike and the outputs stay put. Not fixed yet: the DC hold must close the differential
-   loop, or a bench source must trim the input offset by bisection as the fixture already trims the
-   common mode. Listed on signoff/pending under mc.
+   both halves are alike and the outputs stay put. Fix: a voltage-controlled source behind each break
+   sets the held level of each summing node to vcmi minus or plus half its OTA's differential output.
+   That closes each differential loop at DC with unity gain and keeps the summing nodes' common mode at
+   vcmi. At 10 Hz a break carries about 1e-5 of its integrating capacitor's current. In the filter the
+   charge balance of integrator 1 puts v2 at twice OTA1's offset and v1 at a few offsets, so its outputs
+   sit a few mV from their common mode at DC, against about one offset in the bench. Halving that
+   feedback in a scratch rerun of the sample with the lowest margin (tt, sample 7), which puts the
+   outputs at twice the offset, moved both differential margins by at most 0.0004 deg. The transient of
+   that rerun also started from a converged point, where the signoff run's had fallen back (see 'OTA
+   load benches at ss_cold on a transient operating point'), and it read the clocked common mode 0.26 mV
+   higher.
+
+   With the loop closed, one of three samples at tt still failed (loop phase -90.1 deg at 10 Hz), and all
+   three read the loop gain at 100 Hz 11 to 23 dB below the nominal. Cause: the bench read each
+   differential loop on the p side alone. With mismatch the differential injection also moves the
+   common mode, and at low frequency the common-mode loop (24 dB at 10 Hz in the held p2 phase) holds
+   that back far less than the differential loop (80 dB) holds its own part, so one side mostly read the
+   common mode. Fix: the differential loops are read from the difference of both sides' voltages and
+   probe currents. In a scratch copy of the deck the failing sample then read 81.43 and 84.73 deg, with
+   the nominal low-frequency gain, and without mismatch both readings agree within 1e-5 deg. With the
+   cmfb holds still bisected, 1 or 2 of 10 samples at ss_cold stopped on a failed .op, which the change
+   in 'OTA load benches at ss_cold on a transient operating point' removed.
+
+   The nominal phase margins before (commit f8a80a9) and after (the change described here), from signoff
+   sim of the stability bench (schematic, 2026-12-25), in deg:
+
+   ==============  ===============  ===============  ===============
+   loop            tt               ss_cold          ff_hot
+   ==============  ===============  ===============  ===============
+   OTA1            81.37, 81.37     83.33, 83.31     78.81, 78.82
+   OTA2            84.70, 84.70     85.65, 85.64     83.34, 83.34
+   CMFB1           87.24, 87.24     88.07, 88.08     86.63, 86.63
+   CMFB2           90.04, 90.04     90.25, 90.25     89.96, 89.96
+   boost, OTA1     72.37, 72.37     72.91, 72.94     71.09, 71.09
+   boost, OTA2     72.46, 72.46     73.00, 73.02     71.18, 71.18
+   ==============  ===============  ===============  ===============
+
+   Read from the loop-gain records, the tt and ff_hot margins moved by at most 0.0002 and 0.0015 deg. At
+   ss_cold they moved by up to 0.025 deg, with the output common mode 18 to 20 mV lower than before.
+
+   With mismatch every sample gave a value (signoff sim mc/aalf_mc.toml stability, fixed seeds,
+   schematic, 2026-12-25). The first three samples at tt read OTA1 81.43, 81.28 and 81.55 deg and OTA2
+   84.73, 84.59 and 84.82 deg, and the runs of 10 samples read, in deg:
+
+   ========  ===============  ===============  ===============  ===============  ===============
+   corner    OTA1             OTA2             CMFB1            CMFB2            weaker boost
+   ========  ===============  ===============  ===============  ===============  ===============
+   tt        80.97 to 81.55   84.48 to 84.82   87.19 to 87.47   89.94 to 90.18   70.34 to 73.43
+   ss_cold   82.83 to 83.51   85.36 to 85.79   88.00 to 88.38   90.13 to 90.44   69.99 to 74.29
+   ff_hot    78.48 to 78.97   83.16 to 83.44   86.58 to 86.78   89.88 to 90.06   69.85 to 71.91
+   ========  ===============  ===============  ===============  ===============  ===============
+
+   Each amplifier's differential loop gain at 100 Hz stays within 0.6 dB of its nominal at every corner
+   (81.59 to 82.54 dB at tt, 83.10 to 84.60 dB at ss_cold and 77.47 to 78.99 dB at ff_hot, both OTAs).
 
 Tool facts
 ----------
@@ -577,6 +687,11 @@ Tool facts
   fails with 'Expression err: ln'.
 * ``signoff sim`` with ``--samples`` runs the mismatch samples at once on ``-j`` cores (eight by default
   on this machine).
+* When gmin and source stepping fail, ngspice-45 takes the end of a short transient as the operating
+  point ('Transient op started', 'Transient op finished successfully') and carries on. In ``.control``,
+  ``optran 0 1 1 0 10u 0`` skips plain Newton (first field) and turns that fallback off (zero step), and
+  a failed .op then prints 'op simulation(s) aborted'.
+* ``alter`` sets the gain of a voltage-controlled voltage source (``alter e1 gain = 0``).
 * d_cosim cannot take back a time step that the analog solver rejects (its source says so). Nothing
   seen here traced back to that.
 * The kit's KLayout decks check the 300-unit first-integrator array in about 9 s together, one thread each
