@@ -1,7 +1,8 @@
 #!/usr/bin/env bash
 # fixed-seed mismatch beyond the sign-off run, then writes mc/results_RANGE.md
-# mc/run.sh A runs every sweep of the range; mc/run.sh A offset ripple reruns only those benches and
-# keeps the other runs' logs in build/mc, so the table names the commit of each run
+# mc/run.sh A runs every sweep of the range; mc/run.sh A offset ripple:tt reruns only those benches,
+# or one corner of a bench, and keeps the other runs' logs in build/mc, so the table names the commit
+# of each run
 set -euo pipefail
 cd "$(dirname "$0")/.."
 
@@ -20,26 +21,31 @@ case "$range" in
 esac
 
 all=""
+choices=""
 for sweep in $sweeps; do
   IFS=: read -r bench corners samples <<< "$sweep"
+  choices="$choices $bench"
   for corner in ${corners//,/ }; do
     all="$all ${bench}_$corner"
+    choices="$choices $bench:$corner"
   done
 done
-for bench in $*; do
-  [[ " $sweeps" =~ " $bench:" ]] || { echo "mc: no sweep of bench $bench in range $range" >&2; exit 2; }
+for choice in $*; do
+  [[ "$choices " =~ " $choice " ]] || { echo "mc: no sweep $choice in range $range" >&2; exit 2; }
 done
 
 [ "$only" = "  " ] && rm -rf "$out"
 mkdir -p "$out"
 commit=$(git rev-parse --short HEAD 2>/dev/null || echo "not in git")
 
-# the table is written again after every run, so a sweep cut short still leaves what it ran
+# the table is written again after every run, so a sweep cut short still leaves what it ran. Each
+# writer has its own temporary file, because two sweeps of one range may run side by side.
 write_table() {
-  local done="" missing="" run
+  local done="" missing="" run table
   for run in $all; do
     if [ -f "$out/$run.commit" ]; then done="$done $run"; else missing="$missing $run"; fi
   done
+  table=$(mktemp "mc/results_$range.md.XXXXXX")
   {
     if [ -n "$done" ]; then
       python3 tools/rows_table.py "mc/header_$range.md" "$out" $done
@@ -53,15 +59,15 @@ write_table() {
     if [ -n "$missing" ]; then
       printf '\nNot run yet:%s\n' "$missing"
     fi
-  } > "mc/results_$range.md.new"
-  mv "mc/results_$range.md.new" "mc/results_$range.md"
+  } > "$table"
+  mv "$table" "mc/results_$range.md"
 }
 
 status=0
 for sweep in $sweeps; do
   IFS=: read -r bench corners samples <<< "$sweep"
-  [ "$only" = "  " ] || [[ "$only" =~ " $bench " ]] || continue
   for corner in ${corners//,/ }; do
+    [ "$only" = "  " ] || [[ "$only" =~ " $bench " ]] || [[ "$only" =~ " $bench:$corner " ]] || continue
     run=${bench}_$corner
     rm -rf "$out/$run" "$out/$run.log" "$out/$run.commit"
     signoff sim "$config" "$bench" --corner "$corner" --samples "$samples" -j "$cores" --out "$out/$run" \

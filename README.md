@@ -143,6 +143,7 @@ make help                             # targets and variables
 make crossings                        # each block's shortest bench at the crossings, crossings/results.md
 make mc RANGE=A                       # fixed-seed mismatch sweeps, mc/results_a.md (hours on 8 cores)
 make mc RANGE=A BENCHES=offset        # reruns only the offset sweeps and keeps the others' logs
+make mc RANGE=A BENCHES=ripple:tt     # one corner of one sweep
 make layout                           # draws the first-integrator array, DRC, own rule script, LVS, extraction
 ```
 
