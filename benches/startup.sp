@@ -80,6 +80,9 @@ save v(xbias.degen) v(xrestart.degen) v(xrestart.kick) i(vbiassupply) i(vrestart
 * xtrtol is left at 1, because three bias restarts at once stopped with a too-small step at ff_hot at
 * xtrtol 7
 option method=gear reltol=1e-3 rshunt=1e13
+* The operating point can fall back to a transient one, which at its default 10 us left vcmo and vcmi
+* far from rest. 300 us of it settles them through the reset-switched capacitors.
+optran 1 1 1 100n 300u 0
 tran 0.2u 400u
 
 * reference current
