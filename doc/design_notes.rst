@@ -543,8 +543,14 @@ Start-up bench operating point at the crossings
    transient operating point, from which the references had not settled by the end of reset. itl1 5000
    in place of 1000 let the operating point at 1.32 V converge, and the rows read 0.005 mV and 0.012 mV
    there. With bcs passives it still fell back and read the same, and 100 gmin and source steps made both
-   crossings fail outright (startup, signoff sim of the crossings configuration, 2026-12-25). That case
-   stays listed. The three sign-off corners converge without the fallback.
+   crossings fail outright (startup, signoff sim of the crossings configuration, 2026-12-25). The three
+   sign-off corners converge without the fallback.
+
+   The fallback transient runs 10 us by default, less than the references need to settle from where it
+   starts. Fix: the bench sets it to 300 us (optran), which changes nothing where stepping converges.
+   With bcs passives the operating point still fell back, and the rows then read vcmo -0.019 mV, vcmi
+   -0.019 mV and the outputs -4.58 mV, with the bias start-up at 87.5 us (startup, signoff sim of the
+   crossings configuration, commit e949f44, 2026-12-25).
 
 Reset fought the references
    In reset the amplifier outputs were tied to vcmo while cmfb was forced to vbcm. At cmfb = vbcm an
