@@ -749,6 +749,33 @@ Phase margins with mismatch not measured
    Each amplifier's differential loop gain at 100 Hz stays within 0.6 dB of its nominal at every corner
    (81.59 to 82.54 dB at tt, 83.10 to 84.60 dB at ss_cold and 77.47 to 78.99 dB at ff_hot, both OTAs).
 
+Phase margins with mismatch after the top sources grew
+   make mc RANGE=A BENCHES=stability ran on commit 8332be5, with the closed DC loops merged onto the
+   64u/2u top sources. At tt and ff_hot every sample gave a value, and at ss_cold 9 of 10 did, in deg:
+
+   ========  ===============  ===============  ===============  ===============  ===============
+   corner    OTA1             OTA2             CMFB1            CMFB2            weaker boost
+   ========  ===============  ===============  ===============  ===============  ===============
+   tt        80.97 to 81.55   84.48 to 84.82   88.74 to 89.10   90.85 to 91.15   70.33 to 73.43
+   ss_cold   82.83 to 83.51   85.37 to 85.79   89.32 to 89.80   90.96 to 91.33   69.99 to 74.29
+   ff_hot    78.48 to 78.97   83.16 to 83.44   88.37 to 88.64   90.90 to 91.12   69.85 to 71.91
+   ========  ===============  ===============  ===============  ===============  ===============
+
+   Sample 10 at ss_cold stopped because the closed-loop .op failed dynamic gmin, true gmin and source
+   stepping, and the .ac runs that followed failed the same way. The sign-off tool then reports the
+   row as not measured. Two remedies were tried on that sample and the sweep:
+
+   * The same deck with plain Newton ahead of gmin stepping (optran 1 1 1) solved sample 10 and all its
+     .ac operating points. Over the three sweeps, though, 6 of 30 samples then stopped (3 at ss_cold, 3
+     at ff_hot), against 1 of 30 with plain Newton skipped, so the bench keeps skipping it.
+   * A second .op with plain Newton after a failed first one was tried at tt in a scratch copy, with the
+     first .op made to fail on purpose. ngspice then finished every analysis, but it prints an error for
+     the failed attempt, and signoff sim ran no post-processing for that run and reported its rows as
+     not measured. It was not kept.
+
+   The failed sample stays in mc/results_a.md as a run that gave no value. The sample is a convergence
+   failure of the bench, not a loop that was measured and fell short.
+
 Offset sweeps and the sweeps not rerun
    make mc RANGE=A BENCHES=offset ran 100 mismatch samples at tt and ss_cold on commit 6c6f896 (after
    the top sources grew, with the offset bench at xtrtol 7 and chgtol 1e-13) and every sample gave a
@@ -861,3 +888,8 @@ Reach of a tie
    The 20 um circle is a 512-gon that circumscribes it, with its corners rounded outwards to the 1 nm
    database grid, so the reach is at most 2 nm long and never short. A place printed for LU.b can lie
    1 nm beyond the exact 20 um.
+* A failed .op in ngspice still leaves a new plot, with no vectors in it. ``let n = length(plot.v(x))``
+  fails there and leaves n at its former value, which a deck can test. ``strcmp`` compares two strings
+  into a variable, where ``if $a eq $b`` does not.
+* ``signoff sim`` runs no post-processing for a run whose ngspice log holds an error, even when the
+  analyses after it finished, and reports that run's rows as not measured.
