@@ -857,6 +857,11 @@ Tool facts
   (ihp-sg13g2.drc flat, then sg13g2_maximal.drc), and signoff's LVS and capacitance extraction take about
   1 s each. A topmetal1 bridge between two units of one net across the 2.5 um gap between their MIMs
   passes MIM.e.
+* A failed .op in ngspice still leaves a new plot, with no vectors in it. ``let n = length(plot.v(x))``
+  fails there and leaves n at its former value, which a deck can test. ``strcmp`` compares two strings
+  into a variable, where ``if $a eq $b`` does not.
+* ``signoff sim`` runs no post-processing for a run whose ngspice log holds an error, even when the
+  analyses after it finished, and reports that run's rows as not measured.
 
 Kit rule script
 ---------------
@@ -888,8 +893,3 @@ Reach of a tie
    The 20 um circle is a 512-gon that circumscribes it, with its corners rounded outwards to the 1 nm
    database grid, so the reach is at most 2 nm long and never short. A place printed for LU.b can lie
    1 nm beyond the exact 20 um.
-* A failed .op in ngspice still leaves a new plot, with no vectors in it. ``let n = length(plot.v(x))``
-  fails there and leaves n at its former value, which a deck can test. ``strcmp`` compares two strings
-  into a variable, where ``if $a eq $b`` does not.
-* ``signoff sim`` runs no post-processing for a run whose ngspice log holds an error, even when the
-  analyses after it finished, and reports that run's rows as not measured.
