@@ -776,14 +776,19 @@ Phase margins with mismatch after the top sources grew
    The failed sample stays in mc/results_a.md as a run that gave no value. The sample is a convergence
    failure of the bench, not a loop that was measured and fell short.
 
-Offset sweeps and the sweeps not rerun
+Mismatch sweeps after the top sources grew
    make mc RANGE=A BENCHES=offset ran 100 mismatch samples at tt and ss_cold on commit 6c6f896 (after
    the top sources grew, with the offset bench at xtrtol 7 and chgtol 1e-13) and every sample gave a
    value: sigma 1.638 mV at tt and 1.676 mV at ss_cold, against 1.56 mV from the 30 samples of the CI
-   run of commit 2e40df2. The ripple and settled-step sweeps of that run were stopped when the top
-   sources changed, and a settled step at chgtol 1e-13 then stopped twice (Time points of the
-   whole-filter transient). A settled range A step at the default takes about 40 min of CPU time on this
-   machine with other runs beside it, so those sweeps were not rerun.
+   run of commit 2e40df2. The ff_hot sweep ran on commit 8332be5 and read 1.602 mV, every sample with a
+   value.
+
+   The settled range A step (make mc RANGE=A BENCHES=step_settled_a, commit 8332be5, at the default
+   chgtol) gave 9 of 10 samples: corner 249.350 to 250.045 Hz and DC gain -0.1007 to -0.0788 dB. Sample
+   7 stopped with a too-small step at 0.699289 ms, 70 ns after a clock rise, in the phase generator's
+   burst like the stops in 'Whole-filter transient run time and aborted transients'. The sweep of commit
+   c51ec71 had also lost one sample of 10 that way. Each sample took about 36 min of CPU time with seven
+   other runs beside it.
 
 Tool facts
 ----------
