@@ -185,8 +185,10 @@ would. Each finding is fixed at its cause. The last column names the row, test o
      - The stability bench took its DC point from a behavioural source standing in for the
        switched-capacitor CMFB.
      - moderate
-     - The DC levels now come from a transient of the clocked CMFB, held at the levels it reached.
-     - The stability rows (benches/ota_loads.spice).
+     - The DC levels now come from a transient of the clocked CMFB. For the .op and .ac a servo holds
+       each output common mode at the level that transient reached, and each differential loop is
+       closed at DC through its breaks.
+     - The stability and saturation rows (benches/ota_loads.spice, benches/ota_dc_loops.spice).
    * - F9
      - The start-up device was not shown to be needed.
      - moderate
