@@ -550,7 +550,8 @@ Start-up bench operating point at the crossings
    starts. Fix: the bench sets it to 300 us (optran), which changes nothing where stepping converges.
    With bcs passives the operating point still fell back, and the rows then read vcmo -0.019 mV, vcmi
    -0.019 mV and the outputs -4.58 mV, with the bias start-up at 87.5 us (startup, signoff sim of the
-   crossings configuration, commit e949f44, 2026-12-25).
+   crossings configuration, commit e949f44, 2026-12-25). make crossings then ran on commit e949f44 with
+   every row met at every crossing (crossings/results.md).
 
 Reset fought the references
    In reset the amplifier outputs were tied to vcmo while cmfb was forced to vbcm. At cmfb = vbcm an

@@ -27,10 +27,10 @@ Each block's shortest bench ran once at each crossing of the specification's ran
 | phase_edges | ss_cold | met | 2.72568 ns (at most 20) |
 | settle_ota1 | ss_cold | met | 0.371792 us (at most 3.5) |
 | settle_ota2 | ss_cold | met | 0.505206 us (at most 3.5) |
-| saturation_margin | ss_cold | met | 58.2503 mV (at least 50) |
-| saturation_margin_supply | ss_cold | met | 58.2503 mV (at least 50) at ss_cold vdd=1.08; 2 values from 58.25 to 91.147 |
-| swing_ota1 | ss_cold | met | 327.328 mV (at least 165) at ss_cold vdd=1.08 |
-| swing_ota2 | ss_cold | met | 327.824 mV (at least 165) at ss_cold vdd=1.08 |
+| saturation_margin | ss_cold | met | 58.2499 mV (at least 50) |
+| saturation_margin_supply | ss_cold | met | 58.2499 mV (at least 50) at ss_cold vdd=1.08; 2 values from 58.25 to 91.147 |
+| swing_ota1 | ss_cold | met | 328.439 mV (at least 165) at ss_cold vdd=1.08 |
+| swing_ota2 | ss_cold | met | 328.161 mV (at least 165) at ss_cold vdd=1.08 |
 | boost1_stability | ss_cold | met | 72.93 deg (at least 45) |
 | boost2_stability | ss_cold | met | 73.02 deg (at least 45) |
 | noise | ss_cold_high | met | 47.196 uVrms (at most 60) |
@@ -38,19 +38,19 @@ Each block's shortest bench ran once at each crossing of the specification's ran
 | ota2_stability | ss_cold_high | met | 85.37 deg (at least 60) |
 | cmfb1_stability | ss_cold_high | met | 88.66 deg (at least 45) |
 | cmfb2_stability | ss_cold_high | met | 90.7 deg (at least 45) |
-| bias_startup | ss_cold_high | met | 94.105 us (at most 200) |
-| reset_vcmo | ss_cold_high | missed | 75.3833 mV (at least -5, at most 5) |
-| reset_vcmi | ss_cold_high | missed | 109.41 mV (at least -5, at most 5) |
-| reset_outputs | ss_cold_high | missed | -77.8289 mV (at least -20, at most 20) |
+| bias_startup | ss_cold_high | met | 94.1032 us (at most 200) |
+| reset_vcmo | ss_cold_high | met | 0.00515004 mV (at least -5, at most 5) |
+| reset_vcmi | ss_cold_high | met | 0.0121963 mV (at least -5, at most 5) |
+| reset_outputs | ss_cold_high | met | 2.16487 mV (at least -20, at most 20) |
 | phase_nonoverlap | ss_cold_high | met | 43.4 ns (at least 20, at most 150) |
 | phase_early_lead | ss_cold_high | met | 20.28 ns (at least 10) |
 | phase_edges | ss_cold_high | met | 1.74793 ns (at most 20) |
 | settle_ota1 | ss_cold_high | met | 0.324266 us (at most 3.5) |
 | settle_ota2 | ss_cold_high | met | 0.43047 us (at most 3.5) |
-| saturation_margin | ss_cold_high | met | 91.1474 mV (at least 50) |
-| saturation_margin_supply | ss_cold_high | met | 58.2503 mV (at least 50) at ss_cold_high vdd=1.08; 2 values from 58.25 to 91.147 |
-| swing_ota1 | ss_cold_high | met | 327.328 mV (at least 165) at ss_cold_high vdd=1.08 |
-| swing_ota2 | ss_cold_high | met | 327.824 mV (at least 165) at ss_cold_high vdd=1.08 |
+| saturation_margin | ss_cold_high | met | 91.147 mV (at least 50) |
+| saturation_margin_supply | ss_cold_high | met | 58.2499 mV (at least 50) at ss_cold_high vdd=1.08; 2 values from 58.25 to 91.147 |
+| swing_ota1 | ss_cold_high | met | 328.439 mV (at least 165) at ss_cold_high vdd=1.08 |
+| swing_ota2 | ss_cold_high | met | 328.161 mV (at least 165) at ss_cold_high vdd=1.08 |
 | boost1_stability | ss_cold_high | met | 72.2 deg (at least 45) |
 | boost2_stability | ss_cold_high | met | 72.3 deg (at least 45) |
 | noise | ss_cold_bcs | met | 48.328 uVrms (at most 60) |
@@ -59,9 +59,9 @@ Each block's shortest bench ran once at each crossing of the specification's ran
 | cmfb1_stability | ss_cold_bcs | met | 89.49 deg (at least 45) |
 | cmfb2_stability | ss_cold_bcs | met | 91.58 deg (at least 45) |
 | bias_startup | ss_cold_bcs | met | 87.4911 us (at most 200) |
-| reset_vcmo | ss_cold_bcs | missed | 23.5034 mV (at least -5, at most 5) |
-| reset_vcmi | ss_cold_bcs | missed | 34.144 mV (at least -5, at most 5) |
-| reset_outputs | ss_cold_bcs | missed | -30.8357 mV (at least -20, at most 20) |
+| reset_vcmo | ss_cold_bcs | met | -0.0191926 mV (at least -5, at most 5) |
+| reset_vcmi | ss_cold_bcs | met | -0.0194228 mV (at least -5, at most 5) |
+| reset_outputs | ss_cold_bcs | met | -4.57721 mV (at least -20, at most 20) |
 | phase_nonoverlap | ss_cold_bcs | met | 51.7 ns (at least 20, at most 150) |
 | phase_early_lead | ss_cold_bcs | met | 24.6 ns (at least 10) |
 | phase_edges | ss_cold_bcs | met | 2.31461 ns (at most 20) |
@@ -69,8 +69,8 @@ Each block's shortest bench ran once at each crossing of the specification's ran
 | settle_ota2 | ss_cold_bcs | met | 0.322134 us (at most 3.5) |
 | saturation_margin | ss_cold_bcs | met | 50.3041 mV (at least 50) |
 | saturation_margin_supply | ss_cold_bcs | met | 50.3041 mV (at least 50) at ss_cold_bcs vdd=1.08; 2 values from 50.304 to 62.919 |
-| swing_ota1 | ss_cold_bcs | met | 311.8 mV (at least 165) at ss_cold_bcs vdd=1.08 |
-| swing_ota2 | ss_cold_bcs | met | 312.481 mV (at least 165) at ss_cold_bcs vdd=1.08 |
+| swing_ota1 | ss_cold_bcs | met | 312.219 mV (at least 165) at ss_cold_bcs vdd=1.08 |
+| swing_ota2 | ss_cold_bcs | met | 312.401 mV (at least 165) at ss_cold_bcs vdd=1.08 |
 | boost1_stability | ss_cold_bcs | met | 72.27 deg (at least 45) |
 | boost2_stability | ss_cold_bcs | met | 72.33 deg (at least 45) |
 | noise | ff_hot_low | met | 56.742 uVrms (at most 60) |
@@ -87,10 +87,10 @@ Each block's shortest bench ran once at each crossing of the specification's ran
 | phase_edges | ff_hot_low | met | 1.71265 ns (at most 20) |
 | settle_ota1 | ff_hot_low | met | 0.179831 us (at most 3.5) |
 | settle_ota2 | ff_hot_low | met | 0.237078 us (at most 3.5) |
-| saturation_margin | ff_hot_low | met | 83.6993 mV (at least 50) |
-| saturation_margin_supply | ff_hot_low | met | 83.6993 mV (at least 50) at ff_hot_low vdd=1.08; 2 values from 83.699 to 101.04 |
-| swing_ota1 | ff_hot_low | met | 179.305 mV (at least 165) at ff_hot_low vdd=1.08 |
-| swing_ota2 | ff_hot_low | met | 179.362 mV (at least 165) at ff_hot_low vdd=1.08 |
+| saturation_margin | ff_hot_low | met | 83.6995 mV (at least 50) |
+| saturation_margin_supply | ff_hot_low | met | 83.6995 mV (at least 50) at ff_hot_low vdd=1.08; 2 values from 83.7 to 101.04 |
+| swing_ota1 | ff_hot_low | met | 180.134 mV (at least 165) at ff_hot_low vdd=1.08 |
+| swing_ota2 | ff_hot_low | met | 179.549 mV (at least 165) at ff_hot_low vdd=1.08 |
 | boost1_stability | ff_hot_low | met | 71.64 deg (at least 45) |
 | boost2_stability | ff_hot_low | met | 71.74 deg (at least 45) |
 | noise | ff_hot_wcs | met | 55.38 uVrms (at most 60) |
@@ -107,11 +107,11 @@ Each block's shortest bench ran once at each crossing of the specification's ran
 | phase_edges | ff_hot_wcs | met | 1.54553 ns (at most 20) |
 | settle_ota1 | ff_hot_wcs | met | 0.25941 us (at most 3.5) |
 | settle_ota2 | ff_hot_wcs | met | 0.333094 us (at most 3.5) |
-| saturation_margin | ff_hot_wcs | met | 124.668 mV (at least 50) |
-| saturation_margin_supply | ff_hot_wcs | met | 95.9624 mV (at least 50) at ff_hot_wcs vdd=1.08; 2 values from 95.962 to 124.67 |
-| swing_ota1 | ff_hot_wcs | met | 193.474 mV (at least 165) at ff_hot_wcs vdd=1.08 |
-| swing_ota2 | ff_hot_wcs | met | 193.659 mV (at least 165) at ff_hot_wcs vdd=1.08 |
+| saturation_margin | ff_hot_wcs | met | 124.658 mV (at least 50) |
+| saturation_margin_supply | ff_hot_wcs | met | 95.9508 mV (at least 50) at ff_hot_wcs vdd=1.08; 2 values from 95.951 to 124.66 |
+| swing_ota1 | ff_hot_wcs | met | 193.187 mV (at least 165) at ff_hot_wcs vdd=1.08 |
+| swing_ota2 | ff_hot_wcs | met | 193.446 mV (at least 165) at ff_hot_wcs vdd=1.08 |
 | boost1_stability | ff_hot_wcs | met | 71.65 deg (at least 45) |
 | boost2_stability | ff_hot_wcs | met | 71.76 deg (at least 45) |
 
-Run on commit 5127bd8, 2026-12-25.
+Run on commit e949f44, 2026-12-25.
