@@ -23,15 +23,12 @@ devices, from -20 to 85 C.
 ## Results
 
 Every figure below comes from the CI sign-off run (`signoff run signoff/aalf.toml` in .ci/run) of commit
-aa52925 on a clean clone with a copy of the shared documents beside it, 2026-12-25, except the range B
-rows. In that run the range B step at tt stopped with a too-small step at chgtol 1e-13 (design notes), so
-range B now runs at the default, and its rows come from `signoff sim signoff/aalf.toml step_b` at that
-setting, with the deck of commit 4ccab3d, on the same day. The first-integrator array is simulated from
-its extracted layout (capacitance only) in every bench that holds it, the other blocks from their
-schematics, and the SystemVerilog model is not built. The corners are the specification's: tt at 1.2 V and
-25 C, ss_cold (ss, 1.08 V, -20 C, worst-case resistors and capacitors) and ff_hot (ff, 1.32 V, 85 C, best
-case). Ripple gives the worse of its two mismatch samples, offset the sigma of 30 mismatch samples
-(100-sample sweeps are in mc/results_a.md).
+e1a416c on a clean clone with a copy of the shared documents beside it, 2026-12-25. The first-integrator
+array is simulated from its extracted layout (capacitance only) in every bench that holds it, the other
+blocks from their schematics, and the SystemVerilog model is not built. The corners are the
+specification's: tt at 1.2 V and 25 C, ss_cold (ss, 1.08 V, -20 C, worst-case resistors and capacitors)
+and ff_hot (ff, 1.32 V, 85 C, best case). Ripple gives the worse of its two mismatch samples, offset the
+sigma of 30 mismatch samples (100-sample sweeps are in mc/results_a.md).
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
@@ -66,18 +63,20 @@ Rows of the project's own, from the same run:
 | slowest phase edge, 10 to 90 % | at most 20 ns | 1.67 | 2.73 | 1.31 |
 | OTA1 / OTA2 transfer settling to 0.01 % | at most 3.5 us | 0.26 / 0.35 | 0.37 / 0.51 | 0.17 / 0.23 |
 | OTA1 / OTA2 gain-boost loop phase margin | at least 45 deg | 72.4 / 72.5 | 72.9 / 73.0 | 71.1 / 71.2 |
-| smallest saturation margin at the corner's supply | at least 50 mV | 76.1 | 58.3 | 101.0 |
-| the same at 1.08 V / 1.32 V | at least 50 mV | 69.2 / 82.5 | 58.3 / 91.1 | 83.7 / 101.0 |
-| OTA1 / OTA2 output range per side at 1.08 V | at least 165 mV | 271.5 / 272.1 | 327.3 / 327.8 | 179.3 / 179.4 |
+| smallest saturation margin at the corner's supply | at least 50 mV | 76.1 | 58.2 | 101.0 |
+| the same at 1.08 V / 1.32 V | at least 50 mV | 69.2 / 82.5 | 58.2 / 91.1 | 83.7 / 101.0 |
+| OTA1 / OTA2 output range per side at 1.08 V | at least 165 mV | 271.0 / 271.4 | 328.4 / 328.2 | 180.1 / 179.5 |
 | offset without mismatch (floor and layout) | within 0.3 mV | -0.0014 | - | - |
 | first-integrator array's charge gain, extracted | 0.99 to 1.01 | 0.9975 | 0.9977 | 0.9972 |
 
 The same runs applied the planted faults to copies: the phase generator with its p1 and p1e drivers
 swapped failed the early-lead row, and the drawn array with Cinp's top plate left open failed the array's
-charge-gain row, as each must. The verdict of signoff/aalf.toml was SIGNOFF FAIL, because the range B
-step at tt stopped, and every other failure was on signoff/pending. That of
-signoff/aalf_int1_array.toml was SIGNOFF PASS. The whole CI has not been run again since range B went
-back to the default charge tolerance, and that step alone then ran at every corner.
+charge-gain row, as each must. The verdict of signoff/aalf.toml was SIGNOFF OPEN, with every failure on
+signoff/pending, and that of signoff/aalf_int1_array.toml was SIGNOFF PASS. signoff noted that one
+operating point of the swing bench converged only by ngspice's transient fallback. That is one .op of its
+bisection at ss_cold, where the outputs then rest 0.4 mV below the clocked common mode (0.5371 against
+0.5375 V), against 0.05 mV at tt (design notes, OTA load benches at ss_cold on a transient operating
+point).
 
 ## Design
 
@@ -255,10 +254,11 @@ an iteration. The earlier measurement of 457 s at the default chgtol (commit 2e4
 an iteration, so this machine now takes about twice as long for the same count, and the count is the
 figure to compare between runs.
 
-The CI run of commit aa52925 on a clean clone took 3212 s (54 min) on 8 cores from start to end, `signoff
-run signoff/aalf.toml` 3092 s of it, with four mismatch runs of make mc at low priority and up to two
-short bench runs beside it. Inside it each range A step took 939 to 1089 s, the range B steps at ss_cold
-and ff_hot 1340 and 1403 s, each ripple sample 1713 to 1985 s and each start-up run 544 to 593 s. Both T
+The CI run of commit e1a416c on a clean clone took 3525 s (59 min) on 8 cores from start to end, `signoff
+run signoff/aalf.toml` 3415 s of it. make crossings ran beside it on three cores for about its first 30
+min, and ten ripple runs of make mc at nice 10 throughout. Inside it each range A step took 947 to 1064 s,
+each range B step 1860 to 2044 s at the default chgtol, each ripple sample 1494 to 1827 s and each
+start-up run 525 to 562 s. The CI run after the previous stop, of commit ff63937, took 2773 s (46 min). Both T
 and the CI time are over the plan's 5 and 30 minutes, and stand on signoff/pending as run_time. `make sim`
 takes about T.
 
