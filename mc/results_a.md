@@ -11,14 +11,57 @@ with the spread of the samples after it.
 
 | row | run | verdict | figure |
 |---|---|---|---|
+| ota1_stability | stability_tt | met | 81.37 deg (at least 60) at tt |
+| ota2_stability | stability_tt | met | 84.7 deg (at least 60) at tt |
+| cmfb1_stability | stability_tt | met | 88.79 deg (at least 45) at tt |
+| cmfb2_stability | stability_tt | met | 90.97 deg (at least 45) at tt |
+| boost1_stability | stability_tt | met | 72.37 deg (at least 45) at tt |
+| boost2_stability | stability_tt | met | 72.45 deg (at least 45) at tt |
+| mc_ota1_stability | stability_tt | met | 80.97 deg (at least 60) at tt sample 7; 10 values from 80.97 to 81.55 |
+| mc_ota2_stability | stability_tt | met | 84.48 deg (at least 60) at tt sample 9; 10 values from 84.48 to 84.82 |
+| mc_cmfb1_stability | stability_tt | met | 88.74 deg (at least 45) at tt sample 3; 10 values from 88.74 to 89.1 |
+| mc_cmfb2_stability | stability_tt | met | 90.85 deg (at least 45) at tt sample 5; 10 values from 90.85 to 91.15 |
+| ota1_stability | stability_ss_cold | met | 83.31 deg (at least 60) at ss_cold |
+| ota2_stability | stability_ss_cold | met | 85.64 deg (at least 60) at ss_cold |
+| cmfb1_stability | stability_ss_cold | met | 89.4 deg (at least 45) at ss_cold |
+| cmfb2_stability | stability_ss_cold | met | 91.11 deg (at least 45) at ss_cold |
+| boost1_stability | stability_ss_cold | met | 72.93 deg (at least 45) at ss_cold |
+| boost2_stability | stability_ss_cold | met | 73.02 deg (at least 45) at ss_cold |
+| mc_ota1_stability | stability_ss_cold | not measured | 1 of 10 runs gave no value: at ss_cold sample 10, ngspice: Error: The operating point could not be simulated successfully., op simulation(s) aborted and 57 more; see build/mc/a/stability_ss_cold/spec/stability/ss_cold_sample_10/run.log |
+| mc_ota2_stability | stability_ss_cold | not measured | 1 of 10 runs gave no value: at ss_cold sample 10, ngspice: Error: The operating point could not be simulated successfully., op simulation(s) aborted and 57 more; see build/mc/a/stability_ss_cold/spec/stability/ss_cold_sample_10/run.log |
+| mc_cmfb1_stability | stability_ss_cold | not measured | 1 of 10 runs gave no value: at ss_cold sample 10, ngspice: Error: The operating point could not be simulated successfully., op simulation(s) aborted and 57 more; see build/mc/a/stability_ss_cold/spec/stability/ss_cold_sample_10/run.log |
+| mc_cmfb2_stability | stability_ss_cold | not measured | 1 of 10 runs gave no value: at ss_cold sample 10, ngspice: Error: The operating point could not be simulated successfully., op simulation(s) aborted and 57 more; see build/mc/a/stability_ss_cold/spec/stability/ss_cold_sample_10/run.log |
+| ota1_stability | stability_ff_hot | met | 78.82 deg (at least 60) at ff_hot |
+| ota2_stability | stability_ff_hot | met | 83.34 deg (at least 60) at ff_hot |
+| cmfb1_stability | stability_ff_hot | met | 88.42 deg (at least 45) at ff_hot |
+| cmfb2_stability | stability_ff_hot | met | 90.99 deg (at least 45) at ff_hot |
+| boost1_stability | stability_ff_hot | met | 71.09 deg (at least 45) at ff_hot |
+| boost2_stability | stability_ff_hot | met | 71.19 deg (at least 45) at ff_hot |
+| mc_ota1_stability | stability_ff_hot | met | 78.48 deg (at least 60) at ff_hot sample 7; 10 values from 78.48 to 78.97 |
+| mc_ota2_stability | stability_ff_hot | met | 83.16 deg (at least 60) at ff_hot sample 7; 10 values from 83.16 to 83.44 |
+| mc_cmfb1_stability | stability_ff_hot | met | 88.37 deg (at least 45) at ff_hot sample 3; 10 values from 88.37 to 88.64 |
+| mc_cmfb2_stability | stability_ff_hot | met | 90.9 deg (at least 45) at ff_hot sample 5; 10 values from 90.9 to 91.12 |
+| mc_corner_a | step_settled_a_tt | not measured | 1 of 10 runs gave no value: at tt sample 7, ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.000699289, timestep = 6.25e-19: cause unrecorded., tran simulation(s) aborted and 2 more; see build/mc/a/step_settled_a_tt/spec/step_settled_a/tt_sample_7/run.log |
+| mc_gain_a | step_settled_a_tt | not measured | 1 of 10 runs gave no value: at tt sample 7, ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.000699289, timestep = 6.25e-19: cause unrecorded., tran simulation(s) aborted and 2 more; see build/mc/a/step_settled_a_tt/spec/step_settled_a/tt_sample_7/run.log |
+| ripple | ripple_tt | met | 65.907 dB (at least 46) at tt sample 9; 10 values from 65.907 to 92.253 |
+| ripple_stretch | ripple_tt | met | 65.907 dB (at least 60) at tt sample 9; 10 values from 65.907 to 92.253 |
+| ripple | ripple_ff_hot | met | 63.032 dB (at least 46) at ff_hot sample 7; 10 values from 63.032 to 86.994 |
+| ripple_stretch | ripple_ff_hot | met | 63.032 dB (at least 60) at ff_hot sample 7; 10 values from 63.032 to 86.994 |
 | offset | offset_tt | met | 1.637597 mV (at most 3) at tt, sigma of 100 samples |
 | offset_int2 | offset_tt | met | 0.00138811 mV (at most 0.3) at tt, sigma of 100 samples |
 | offset | offset_ss_cold | met | 1.675813 mV (at most 3) at ss_cold, sigma of 100 samples |
 | offset_int2 | offset_ss_cold | met | 0.001411141 mV (at most 0.3) at ss_cold, sigma of 100 samples |
+| offset | offset_ff_hot | met | 1.602409 mV (at most 3) at ff_hot, sigma of 100 samples |
+| offset_int2 | offset_ff_hot | met | 0.001393859 mV (at most 0.3) at ff_hot, sigma of 100 samples |
 
 | run | commit | date |
 |---|---|---|
+| stability_tt | 8332be5 | 2026-12-25 |
+| stability_ss_cold | 8332be5 | 2026-12-25 |
+| stability_ff_hot | 8332be5 | 2026-12-25 |
+| step_settled_a_tt | 8332be5 | 2026-12-25 |
+| ripple_tt | 8332be5 | 2026-12-25 |
+| ripple_ff_hot | 8332be5 | 2026-12-25 |
 | offset_tt | 6c6f896 | 2026-12-25 |
 | offset_ss_cold | 6c6f896 | 2026-12-25 |
-
-Not run yet: stability_tt stability_ss_cold stability_ff_hot step_settled_a_tt ripple_tt ripple_ff_hot offset_ff_hot
+| offset_ff_hot | 8332be5 | 2026-12-25 |
