@@ -528,6 +528,13 @@ Time points of the whole-filter transient
    in that CI run and the offset bench in all 230 mismatch samples of that run and of make mc at tt and
    ss_cold.
 
+   xtrtol 12 together with chgtol 1e-13 was tried next on the whole range A step, in a scratch copy of
+   commit b6bcd69 (signoff sim, extracted array, 2026-12-25, four step runs sharing the 8 cores). At tt it
+   took 436 s of wall time against 567 s for the deck as it stands (commit e949f44), run beside it, and
+   read 249.61 Hz and -0.0892 dB as before, and at ff_hot 249.78 Hz and -0.0591 dB. At ss_cold it stopped
+   with a too-small step at 1.156 ms, so the step keeps xtrtol 7. The run of the deck as it stands took
+   565.6 s of user CPU time, which is T on this machine with three other runs beside it.
+
 Offset bench cost
    A mismatch sample of the offset bench took about 220 s of CPU time at reltol 1e-4 with xtrtol left at
    1, too slow for 100 samples at each corner. With xtrtol 7 and chgtol 1e-13 it took 30,756 and 30,594

@@ -246,21 +246,20 @@ the fitted response on the unit circle.
 
 ## Run time
 
-T, one 400-clock range A transient of the whole filter on one thread, took 645 s of CPU time (10.7 min,
-step_a at tt with the extracted array, `signoff sim` of commit aa52925, 2026-12-25, with four to five other
-runs sharing the 8 cores). The step runs at gear, reltol 1e-3, xtrtol 7 and chgtol 1e-13, and took 280,649
-Newton iterations, against 469,981 for the same record at the default chgtol (design notes). That is 2.3 ms
-an iteration. The earlier measurement of 457 s at the default chgtol (commit 2e40df2) came to about 1 ms
-an iteration, so this machine now takes about twice as long for the same count, and the count is the
-figure to compare between runs.
+T, one 400-clock range A transient of the whole filter on one thread, took 565.6 s of user CPU time (9.4
+min, step_a at tt with the extracted array, `signoff sim` of commit e949f44, 2026-12-25, with three other
+step runs sharing the 8 cores). The step runs at gear, reltol 1e-3, xtrtol 7 and chgtol 1e-13. In an
+earlier run of the same deck it took 280,649 Newton iterations, against 469,981 for the same record at
+the default chgtol (design notes). xtrtol 12 on top saved a quarter of the time at tt but stopped with a
+too-small step at ss_cold.
 
 The CI run of commit e1a416c on a clean clone took 3525 s (59 min) on 8 cores from start to end, `signoff
 run signoff/aalf.toml` 3415 s of it. make crossings ran beside it on three cores for about its first 30
-min, and ten ripple runs of make mc at nice 10 throughout. Inside it each range A step took 947 to 1064 s,
-each range B step 1860 to 2044 s at the default chgtol, each ripple sample 1494 to 1827 s and each
-start-up run 525 to 562 s. The CI run after the previous stop, of commit ff63937, took 2773 s (46 min). Both T
-and the CI time are over the plan's 5 and 30 minutes, and stand on signoff/pending as run_time. `make sim`
-takes about T.
+min, and ten ripple runs of make mc at nice 10 throughout. Inside it each range A step took 947 to 1064
+s, each range B step 1860 to 2044 s at the default chgtol, each ripple sample 1494 to 1827 s and each
+start-up run 525 to 562 s. The CI run after the previous stop, of commit ff63937, took 2773 s (46 min).
+Both T and the CI time are over the plan's 5 and 30 minutes, and stand on signoff/pending as run_time.
+`make sim` takes about T.
 
 ## Documents
 
