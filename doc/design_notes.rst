@@ -357,8 +357,8 @@ OTA load benches at ss_cold on a transient operating point
    margins the same within 0.0004 deg. The swing bench needs the loops open for its sweep and keeps the
    bisection with ngspice's own method, because with plain Newton skipped its open-loop .op runs failed
    at ss_cold (51 error messages in a trial run). One of its steps at ss_cold still falls back to a
-   transient, and this time the bisection landed within 0.3 mV of the clocked level anyway. That is not
-   fixed.
+   transient, and this time the bisection landed within 0.3 mV of the clocked level anyway. In the CI run
+   of commit e1a416c the outputs rested 0.4 mV below it there. That is not fixed.
 
    The figures below are from signoff sim (schematic, 2026-12-25), before on commit f8a80a9 and after on
    the change described here. The operating points moved only at ss_cold, where they were wrong before.
@@ -380,7 +380,8 @@ OTA load benches at ss_cold on a transient operating point
    The three benches also ran at the four other crossings of make crossings (signoff sim
    crossings/aalf_crossings.toml, schematic, 2026-12-25) with no failed .op. The saturation margin at
    ss_cold with bcs passives reads 49.733 mV, against 49.735 mV in crossings/results.md, so that crossing
-   stays 0.27 mV short of the project's 50 mV.
+   stays 0.27 mV short of the project's 50 mV. These runs came before the top sources grew. With both
+   changes, make crossings read 50.30 mV there (commit e949f44).
 
 Phases and divider
 ------------------
