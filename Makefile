@@ -74,23 +74,23 @@ endef
 export CHECK_NUMBER
 
 # whole filter step at one corner, for example make sim RANGE=B CORNER=ss TEMP=-20
-sim: check-variables setup rtl
+sim: check-variables setup rtl layout-gds
 	signoff sim $(CONFIG) step_$(shell echo $(RANGE) | tr AB ab) --corner $(corner_name_$(CORNER)) \
 	  $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDD),--at vdd=$(VDD))
 
 test: setup rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup rtl
+signoff: setup rtl layout-gds
 	signoff run $(CONFIG)
 
 # fixed-seed mismatch beyond the sign-off run, for example make mc RANGE=B; writes mc/results_a.md or _b.md
 BENCHES ?=
-mc: check-variables setup rtl
+mc: check-variables setup rtl layout-gds
 	bash mc/run.sh $(RANGE) $(BENCHES)
 
 # each block's shortest bench at the crossings of the specification's ranges; writes crossings/results.md
-crossings: setup rtl
+crossings: setup rtl layout-gds
 	bash crossings/run.sh
 
 # first-integrator array: klayout script, the kit's drc on one thread, then lvs and extraction in signoff
