@@ -536,6 +536,25 @@ Time points of the whole-filter transient
    with a too-small step at 1.156 ms, so the step keeps xtrtol 7. The run of the deck as it stands took
    565.6 s of user CPU time, which is T on this machine with three other runs beside it.
 
+   Trapezoidal integration was tried next on the whole range A step with the new generator, at reltol
+   1e-3, xtrtol 7 and chgtol 1e-13 as the deck stands otherwise, in a scratch copy of commit 1496362
+   (signoff sim, extracted array, 2026-12-25, eight runs sharing the 8 cores). At tt it took 236,157
+   iterations and 54,258 points against 280,649 and 55,588 with gear, and read 249.73 Hz and -0.0764 dB
+   against 249.61 Hz and -0.0891 dB, a move of 0.048 % and 0.0127 dB, beyond the 0.005 dB asked of a
+   change of settings. At ff_hot it stopped with a too-small step at 58.65 us, and the ss_cold run was
+   stopped by hand once ff_hot had failed. The step keeps gear.
+
+   How much of T the generator's two delay chains take was measured on a 64-clock record of the range A
+   step at tt (0.52 ms, scratch copies of commit 1496362, signoff sim, extracted array, 2026-12-25, seven
+   runs sharing the 8 cores). As the deck stands it took 43,638 iterations, 11,095 points and 109.3 s of
+   analysis time. A profiling copy with ideal 8 ns pulses on d1 and d2 in place of the 24 chain devices,
+   keeping the gates and line drivers, took 29,002 iterations, 8,146 points and 67.1 s, 0.61 of the time.
+   Device evaluation was 87 and 86 % of the analysis time. Scaled to the 400-clock record that leaves
+   about 345 s beside the same runs, so a generator whose delays cost nothing would still leave T over
+   5 min on this machine. The rest is the switched-capacitor network and the amplifiers settling after
+   each phase edge at reltol 1e-3, which xtrtol 12, chgtol 1e-12 and trapezoidal integration could not
+   loosen without a stop or a moved figure. run_time stays on the open list with these attempts.
+
 Offset bench cost
    A mismatch sample of the offset bench took about 220 s of CPU time at reltol 1e-4 with xtrtol left at
    1, too slow for 100 samples at each corner. With xtrtol 7 and chgtol 1e-13 it took 30,756 and 30,594

@@ -251,7 +251,10 @@ min, step_a at tt with the extracted array, `signoff sim` of commit e949f44, 202
 step runs sharing the 8 cores). The step runs at gear, reltol 1e-3, xtrtol 7 and chgtol 1e-13. In an
 earlier run of the same deck it took 280,649 Newton iterations, against 469,981 for the same record at
 the default chgtol (design notes). xtrtol 12 on top saved a quarter of the time at tt but stopped with a
-too-small step at ss_cold.
+too-small step at ss_cold, and trapezoidal integration moved the gain by 0.013 dB at tt and stopped at
+ff_hot. On a 64-clock record a profiling copy with ideal delays in place of the phase generator's two
+delay chains took 0.61 of the time, so even a generator whose delays cost nothing would leave T over 5 min
+on this machine (design notes, Time points of the whole-filter transient).
 
 The CI run of commit e1a416c on a clean clone took 3525 s (59 min) on 8 cores from start to end, `signoff
 run signoff/aalf.toml` 3415 s of it. make crossings ran beside it on three cores for about its first 30
