@@ -800,6 +800,10 @@ Phase margins with mismatch after the top sources grew
      first .op made to fail on purpose. ngspice then finished every analysis, but it prints an error for
      the failed attempt, and signoff sim ran no post-processing for that run and reported its rows as
      not measured. It was not kept.
+   * Fixed-step stepping in place of the dynamic kinds was tried on sample 10 alone, by hand in ngspice
+     on the sweep's own deck (make mc on commit 8332be5, 2026-12-25): 20 spice3 gmin steps with 20
+     source steps (optran 0 20 20), and dynamic gmin stepping with 20 source steps (optran 0 1 20). Both
+     failed the same .op. It was not changed.
 
    The failed sample stays in mc/results_a.md as a run that gave no value. The sample is a convergence
    failure of the bench, not a loop that was measured and fell short.
