@@ -553,7 +553,12 @@ Time points of the whole-filter transient
    about 345 s beside the same runs, so a generator whose delays cost nothing would still leave T over
    5 min on this machine. The rest is the switched-capacitor network and the amplifiers settling after
    each phase edge at reltol 1e-3, which xtrtol 12, chgtol 1e-12 and trapezoidal integration could not
-   loosen without a stop or a moved figure. run_time stays on the open list with these attempts.
+   loosen without a stop or a moved figure. About 27 of the 138 points a clock fall in the 20 ns after
+   each clock edge, where the bench clock's pulse corners, the divider's bridge events and the clkf and
+   early-phase edges each restart the step small. On the same 64-clock record, a 1 ns bench clock edge in
+   place of 5 ns, 1 ns bridge edges in place of 200 ps, and both, took 41,539, 41,281 and 39,726
+   iterations against 43,638 (profiling copies, not product changes), at most 9 % fewer. run_time stays
+   on the open list with these attempts.
 
 Offset bench cost
    A mismatch sample of the offset bench took about 220 s of CPU time at reltol 1e-4 with xtrtol left at
