@@ -834,6 +834,13 @@ Mismatch sweeps after the top sources grew
    settled range B steps would take about ten hours of CPU time (a range B step took 1860 to 2044 s in
    CI, and the settled step records twice as long).
 
+   make mc RANGE=B then ran on commit b320e4e (ten settled range B steps at tt, five at a time on the
+   8 cores, about 41 to 45 min each, 2026-12-25). Every sample gave a value: corner 62.419 to 62.594 Hz
+   and DC gain -0.04781 to -0.02428 dB, against 62.418 to 62.595 Hz and -0.04785 to -0.02449 dB on commit
+   bb52d1d, before the top sources grew. The summing-node common modes read -1.06 to 3.49 mV (integrator
+   1) and -12.63 to -3.42 mV (integrator 2) at the end of the record, and the shortest p1 pulse 3.8581 to
+   3.8592 us.
+
 make mc on a clean clone without the drawn array
    make mc RANGE=B on a fresh clone of commit 7702155 gave no value in any of its ten samples: each
    sample stopped with "there is no file build/gds/aalf_int1_array.gds", because the sign-off

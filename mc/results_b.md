@@ -8,7 +8,9 @@ range A results.
 
 | row | run | verdict | figure |
 |---|---|---|---|
-| mc_corner_b | step_settled_b_tt | met | 62.595 Hz (at least 60.625, at most 64.375) at tt sample 1; 10 values from 62.418 to 62.595 |
-| mc_gain_b | step_settled_b_tt | met | -0.04785 dB (at least -0.2, at most 0.2) at tt sample 2; 10 values from -0.04785 to -0.02449 |
+| mc_corner_b | step_settled_b_tt | met | 62.5943 Hz (at least 60.625, at most 64.375) at tt sample 1; 10 values from 62.419 to 62.594 |
+| mc_gain_b | step_settled_b_tt | met | -0.04781 dB (at least -0.2, at most 0.2) at tt sample 2; 10 values from -0.04781 to -0.02428 |
 
-Run on commit bb52d1d, 2026-12-25.
+| run | commit | date |
+|---|---|---|
+| step_settled_b_tt | b320e4e | 2026-12-25 |
