@@ -830,7 +830,7 @@ Mismatch sweeps after the top sources grew
    The ripple sweeps (make mc RANGE=A BENCHES=ripple:tt and ripple:ff_hot, side by side, commit 8332be5)
    gave every sample: 65.9 to 92.3 dB at tt and 63.0 to 87.0 dB at ff_hot, against 65.9 to 91.7 dB and
    63.0 to 87.8 dB on commit c51ec71, before the top sources grew. Their output DC read -2.56 to 1.95 mV
-   and -2.09 to 2.21 mV. make mc RANGE=B was not rerun after the top sources grew, because its ten
+   and -2.09 to 2.21 mV. make mc RANGE=B was not rerun at first after the top sources grew, because its ten
    settled range B steps would take about ten hours of CPU time (a range B step took 1860 to 2044 s in
    CI, and the settled step records twice as long).
 
