@@ -560,6 +560,10 @@ Time points of the whole-filter transient
    iterations against 43,638 (profiling copies, not product changes), at most 9 % fewer. run_time stays
    on the open list with these attempts.
 
+   Alone on the 8 cores, with nothing else running, the whole range A step at tt took 448 s from the
+   start of its deck to the end of its log (signoff sim, commit 04304e4, extracted array, 2026-12-25),
+   and read 249.61 Hz and -0.0890 dB as before. That is T on a quiet machine, against the 5 min aimed at.
+
 Offset bench cost
    A mismatch sample of the offset bench took about 220 s of CPU time at reltol 1e-4 with xtrtol left at
    1, too slow for 100 samples at each corner. With xtrtol 7 and chgtol 1e-13 it took 30,756 and 30,594

@@ -246,9 +246,10 @@ the fitted response on the unit circle.
 
 ## Run time
 
-T, one 400-clock range A transient of the whole filter on one thread, took 565.6 s of user CPU time (9.4
-min, step_a at tt with the extracted array, `signoff sim` of commit e949f44, 2026-12-25, with three other
-step runs sharing the 8 cores). The step runs at gear, reltol 1e-3, xtrtol 7 and chgtol 1e-13. In an
+T, one 400-clock range A transient of the whole filter on one thread, took 448 s (7.5 min) alone on the
+8 cores (step_a at tt with the extracted array, `signoff sim` of commit 04304e4, 2026-12-25, from the
+start of its deck to the end of its log; 249.61 Hz and -0.0890 dB). With three other step runs sharing
+the cores it took 565.6 s of user CPU time (commit e949f44). The step runs at gear, reltol 1e-3, xtrtol 7 and chgtol 1e-13. In an
 earlier run of the same deck it took 280,649 Newton iterations, against 469,981 for the same record at
 the default chgtol (design notes). xtrtol 12 on top saved a quarter of the time at tt but stopped with a
 too-small step at ss_cold, and trapezoidal integration moved the gain by 0.013 dB at tt and stopped at
