@@ -549,16 +549,17 @@ Time points of the whole-filter transient
    runs sharing the 8 cores). As the deck stands it took 43,638 iterations, 11,095 points and 109.3 s of
    analysis time. A profiling copy with ideal 8 ns pulses on d1 and d2 in place of the 24 chain devices,
    keeping the gates and line drivers, took 29,002 iterations, 8,146 points and 67.1 s, 0.61 of the time.
-   Device evaluation was 87 and 86 % of the analysis time. Scaled to the 400-clock record that leaves
-   about 345 s beside the same runs, so a generator whose delays cost nothing would still leave T over
-   5 min on this machine. The rest is the switched-capacitor network and the amplifiers settling after
-   each phase edge at reltol 1e-3, which xtrtol 12, chgtol 1e-12 and trapezoidal integration could not
-   loosen without a stop or a moved figure. About 27 of the 138 points a clock fall in the 20 ns after
-   each clock edge, where the bench clock's pulse corners, the divider's bridge events and the clkf and
-   early-phase edges each restart the step small. On the same 64-clock record, a 1 ns bench clock edge in
-   place of 5 ns, 1 ns bridge edges in place of 200 ps, and both, took 41,539, 41,281 and 39,726
-   iterations against 43,638 (profiling copies, not product changes), at most 9 % fewer. run_time stays
-   on the open list with these attempts.
+   Device evaluation was 87 and 86 % of the analysis time. Scaled to the 400-clock record that is about
+   345 s beside three other runs and about 275 s alone (against 448 s alone, below), so only a generator
+   whose delays cost next to nothing would bring T under 5 min; every cheaper delay tried so far stopped
+   the transient (Ramp and sense delays stalled the whole-filter transient). The rest is the
+   switched-capacitor network and the amplifiers settling after each phase edge at reltol 1e-3, which
+   xtrtol 12, chgtol 1e-12 and trapezoidal integration could not loosen without a stop or a moved figure.
+   About 27 points fall in the 20 ns after each clock edge, 55 of the 138 points a clock, where the bench
+   clock's pulse corners, the divider's bridge events and the clkf and early-phase edges each restart the
+   step small. On the same 64-clock record, a 1 ns bench clock edge in place of 5 ns, 1 ns bridge edges
+   in place of 200 ps, and both, took 41,539, 41,281 and 39,726 iterations against 43,638 (profiling
+   copies, not product changes), at most 9 % fewer. run_time stays on the open list with these attempts.
 
    Alone on the 8 cores, with nothing else running, the whole range A step at tt took 448 s from the
    start of its deck to the end of its log (signoff sim, commit 04304e4, extracted array, 2026-12-25),

@@ -23,7 +23,9 @@ devices, from -20 to 85 C.
 ## Results
 
 Every figure below comes from the CI sign-off run (`signoff run signoff/aalf.toml` in .ci/run) of commit
-e1a416c on a clean clone with a copy of the shared documents beside it, 2026-12-25. The first-integrator
+04304e4 on a clean clone with a copy of the shared documents beside it, 2026-12-26. Every figure equals
+that of the CI run of commit e1a416c (2026-12-25), the last one before it that changed a circuit or
+bench. The first-integrator
 array is simulated from its extracted layout (capacitance only) in every bench that holds it, the other
 blocks from their schematics, and the SystemVerilog model is not built. The corners are the
 specification's: tt at 1.2 V and 25 C, ss_cold (ss, 1.08 V, -20 C, worst-case resistors and capacitors)
@@ -246,23 +248,24 @@ the fitted response on the unit circle.
 
 ## Run time
 
-T, one 400-clock range A transient of the whole filter on one thread, took 448 s (7.5 min) alone on the
-8 cores (step_a at tt with the extracted array, `signoff sim` of commit 04304e4, 2026-12-25, from the
-start of its deck to the end of its log; 249.61 Hz and -0.0890 dB). With three other step runs sharing
-the cores it took 565.6 s of user CPU time (commit e949f44). The step runs at gear, reltol 1e-3, xtrtol 7 and chgtol 1e-13. In an
-earlier run of the same deck it took 280,649 Newton iterations, against 469,981 for the same record at
-the default chgtol (design notes). xtrtol 12 on top saved a quarter of the time at tt but stopped with a
-too-small step at ss_cold, and trapezoidal integration moved the gain by 0.013 dB at tt and stopped at
-ff_hot. On a 64-clock record a profiling copy with ideal delays in place of the phase generator's two
-delay chains took 0.61 of the time, so even a generator whose delays cost nothing would leave T over 5 min
-on this machine (design notes, Time points of the whole-filter transient).
+T, one 400-clock range A transient of the whole filter on one thread, took 448 s (7.5 min) alone on the 8
+cores (step_a at tt with the extracted array, `signoff sim` of commit 04304e4, 2026-12-25, from the start
+of its deck to the end of its log; 249.61 Hz and -0.0890 dB). With three other step runs sharing the
+cores it took 565.6 s of user CPU time (commit e949f44). The step runs at gear, reltol 1e-3, xtrtol 7 and
+chgtol 1e-13. In an earlier run of the same deck it took 280,649 Newton iterations, against 469,981 for
+the same record at the default chgtol (design notes). xtrtol 12 on top saved a quarter of the time at tt
+but stopped with a too-small step at ss_cold, and trapezoidal integration moved the gain by 0.013 dB at
+tt and stopped at ff_hot. On a 64-clock record a profiling copy with ideal delays in place of the phase
+generator's two delay chains took 0.61 of the time, about 275 s alone if scaled, so T could reach 5 min
+only with a phase generator whose delays cost next to nothing, and every cheaper delay tried so far
+stopped the transient (design notes, Time points of the whole-filter transient).
 
-The CI run of commit e1a416c on a clean clone took 3525 s (59 min) on 8 cores from start to end, `signoff
-run signoff/aalf.toml` 3415 s of it. make crossings ran beside it on three cores for about its first 30
-min, and ten ripple runs of make mc at nice 10 throughout. Inside it each range A step took 947 to 1064
-s, each range B step 1860 to 2044 s at the default chgtol, each ripple sample 1494 to 1827 s and each
-start-up run 525 to 562 s. The CI run after the previous stop, of commit ff63937, took 2773 s (46 min).
-Both T and the CI time are over the plan's 5 and 30 minutes, and stand on signoff/pending as run_time.
+The CI run of commit 04304e4 on a clean clone, with nothing else running, took 2407 s (40 min) on 8
+cores from start to end, `signoff run signoff/aalf.toml` 2339 s of it (2026-12-26). Inside it each range
+A step took 569 to 625 s, each range B step 1216 to 1390 s at the default chgtol, each ripple sample 1124
+to 1175 s and each start-up run 390 to 426 s, and the 30 offset samples 2153 s together. The CI run of
+commit e1a416c took 3525 s (59 min) with other runs beside it. Both T and the CI time are over the plan's
+5 and 30 minutes, and stand on signoff/pending as run_time.
 `make sim` takes about T.
 
 ## Documents
