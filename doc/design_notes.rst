@@ -537,7 +537,7 @@ Time points of the whole-filter transient
    565.6 s of user CPU time, which is T on this machine with three other runs beside it.
 
    Trapezoidal integration was tried next on the whole range A step with the new generator, at reltol
-   1e-3, xtrtol 7 and chgtol 1e-13 as the deck stands otherwise, in a scratch copy of commit 1496362
+   1e-3, xtrtol 7 and chgtol 1e-13 as the deck stands otherwise, in a scratch copy of commit b320e4e
    (signoff sim, extracted array, 2026-12-25, eight runs sharing the 8 cores). At tt it took 236,157
    iterations and 54,258 points against 280,649 and 55,588 with gear, and read 249.73 Hz and -0.0764 dB
    against 249.61 Hz and -0.0891 dB, a move of 0.048 % and 0.0127 dB, beyond the 0.005 dB asked of a
