@@ -850,7 +850,7 @@ make mc on a clean clone without the drawn array
    make mc RANGE=B on a fresh clone of commit 7702155 gave no value in any of its ten samples: each
    sample stopped with "there is no file build/gds/aalf_int1_array.gds", because the sign-off
    configuration reads the drawn first-integrator array and the mc target did not draw it (the earlier
-   sweeps ran in trees where make layout had already run). Fix: make sim, signoff, mc and crossings
+   sweeps ran in trees where the GDS had already been drawn). Fix: make sim, signoff, mc and crossings
    draw the array first (make layout-gds), as .ci/run does.
 
 Tool facts

@@ -25,12 +25,11 @@ devices, from -20 to 85 C.
 Every figure below comes from the CI sign-off run (`signoff run signoff/aalf.toml` in .ci/run) of commit
 04304e4 on a clean clone with a copy of the shared documents beside it, 2026-12-26. Every figure equals
 that of the CI run of commit e1a416c (2026-12-25), the last one before it that changed a circuit or
-bench. The first-integrator
-array is simulated from its extracted layout (capacitance only) in every bench that holds it, the other
-blocks from their schematics, and the SystemVerilog model is not built. The corners are the
-specification's: tt at 1.2 V and 25 C, ss_cold (ss, 1.08 V, -20 C, worst-case resistors and capacitors)
-and ff_hot (ff, 1.32 V, 85 C, best case). Ripple gives the worse of its two mismatch samples, offset the
-sigma of 30 mismatch samples (100-sample sweeps are in mc/results_a.md).
+bench. The first-integrator array is simulated from its extracted layout (capacitance only) in every
+bench that holds it, the other blocks from their schematics, and the SystemVerilog model is not built.
+The corners are the specification's: tt at 1.2 V and 25 C, ss_cold (ss, 1.08 V, -20 C, worst-case
+resistors and capacitors) and ff_hot (ff, 1.32 V, 85 C, best case). Ripple gives the worse of its two
+mismatch samples, offset the sigma of 30 mismatch samples (100-sample sweeps are in mc/results_a.md).
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
@@ -260,13 +259,12 @@ generator's two delay chains took 0.61 of the time, about 275 s alone if scaled,
 only with a phase generator whose delays cost next to nothing, and every cheaper delay tried so far
 stopped the transient (design notes, Time points of the whole-filter transient).
 
-The CI run of commit 04304e4 on a clean clone, with nothing else running, took 2407 s (40 min) on 8
-cores from start to end, `signoff run signoff/aalf.toml` 2339 s of it (2026-12-26). Inside it each range
-A step took 569 to 625 s, each range B step 1216 to 1390 s at the default chgtol, each ripple sample 1124
-to 1175 s and each start-up run 390 to 426 s, and the 30 offset samples 2153 s together. The CI run of
+The CI run of commit 04304e4 on a clean clone, with nothing else running, took 2407 s (40 min) on 8 cores
+from start to end, `signoff run signoff/aalf.toml` 2339 s of it (2026-12-26). Inside it each range A step
+took 569 to 625 s, each range B step 1216 to 1390 s at the default chgtol, each ripple sample 1124 to
+1175 s and each start-up run 390 to 426 s, and the 30 offset samples 2153 s together. The CI run of
 commit e1a416c took 3525 s (59 min) with other runs beside it. Both T and the CI time are over the plan's
-5 and 30 minutes, and stand on signoff/pending as run_time.
-`make sim` takes about T.
+5 and 30 minutes, and stand on signoff/pending as run_time. `make sim` takes about T.
 
 ## Documents
 
