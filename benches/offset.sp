@@ -1,9 +1,8 @@
-AALF output offset from the error charge of integrator 1
+AALF output offset from the error charge of both integrators
 * integrator 1 runs open loop with its input and v2 held at the common mode. Its output then moves by
 * the same error charge every clock, and the closed loop would cancel that only with v2 = error / cfb.
-* Integrator 1 alone sets the output offset, because at DC its charge balance fixes v2. Integrator 2's
-* error charge is balanced by v1 instead (v1 = v2 - error / c2), and reaches the output only through
-* OTA1's finite gain. Its error charge per clock is read here too, from w2 against v1.
+* Integrator 2's error charge is balanced by v1 instead (v1 = v2 - error / c2), and reaches the output
+* only through OTA1's finite gain, so it is read from w2 against v1 and referred to the output apart.
 .include $ROOT/rtl/aalf_divider.spice
 
 .param tclk=7.8125u tedge=5n rsource=1k trel=17.578125u

@@ -85,10 +85,12 @@ def main(arguments=None):
         integrator = Integrator2(options.cb, options.c2, options.cq)
         offset, residual, error = measure(folder / options.file, options.ratio, options.skip, integrator)
 
-        # a shift of v1 moves OTA1's summing node by v1 / gain, which integrator 1 takes as input
+        # a shift of v1 leaves OTA1's summing node at -v1 / gain, which integrator 1's charge balance
+        # takes through cin and cfb, so v2 moves by -(cin + cfb) / cfb x v1 / gain
         v1_shift = -error
-        referred = options.noise_gain * v1_shift / 10 ** (options.ota_gain_db / 20)
-        return [f"output_mv = {offset * 1e3:.4f}",
+        referred = -options.noise_gain * v1_shift / 10 ** (options.ota_gain_db / 20)
+        return [f"output_mv = {(offset + referred) * 1e3:.4f}",
+                f"int1_output_mv = {offset * 1e3:.4f}",
                 f"drift_residual_uv = {residual * 1e6:.3f}",
                 f"int2_v1_mv = {v1_shift * 1e3:.4f}",
                 f"int2_output_mv = {referred * 1e3:.6f}"]

@@ -8,6 +8,7 @@ from measure.stepfit import MINIMUM_SAMPLES, fit_step
 from measure.waveform import falling_edges, pulse_widths, read_columns, require, value_at
 
 SAMPLE_LEAD = 50e-9
+HOLD_WINDOW = 0.5e-6
 
 
 def read_record(path):
@@ -42,6 +43,31 @@ def shortest_pulse(time, phase):
     return float(pulse_widths(time, phase, 0.5 * phase.max()).min())
 
 
+def end_of_p1_change(time, vout, phase, step_time, window=HOLD_WINDOW, lead=SAMPLE_LEAD):
+    """Largest peak-to-peak change of the output over the window that ends at each sampling instant.
+
+    The output is read as an ADC would read it, lead before each p1 falling edge after the step, so
+    the window covers the last part of p1 and leaves out the edge itself.
+    """
+    time = np.asarray(time, dtype=float)
+    vout = np.asarray(vout, dtype=float)
+    edges = falling_edges(time, phase, 0.5 * phase.max())
+    edges = edges[edges > step_time]
+    if len(edges) == 0:
+        raise MeasurementError("no p1 falling edge after the step")
+    ends = edges - lead
+    starts = ends - window
+    if starts[0] < time[0]:
+        raise MeasurementError(f"the window before the p1 edge at {edges[0]:.6g} s starts before the record")
+
+    worst = 0.0
+    for start, end in zip(starts, ends):
+        inside = slice(np.searchsorted(time, start, side="right"), np.searchsorted(time, end, side="left"))
+        values = np.concatenate([np.interp([start, end], time, vout), vout[inside]])
+        worst = max(worst, float(np.ptp(values)))
+    return worst
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.step")
     parser.add_argument("--amplitude", type=float, required=True, help="differential input step in V")
@@ -59,7 +85,8 @@ def main(arguments=None):
                 f"dc_gain_db = {fit.dc_gain_db:.5f}",
                 f"prefilter_hz = {fit.prefilter_hz:.1f}",
                 f"fit_residual_mv = {fit.residual_rms * 1e3:.5f}",
-                f"p1_width_min_us = {shortest_pulse(time, phase) * 1e6:.5f}"]
+                f"p1_width_min_us = {shortest_pulse(time, phase) * 1e6:.5f}",
+                f"output_end_change_uv = {end_of_p1_change(time, vout, phase, options.step_time) * 1e6:.4f}"]
 
     return report("step", compute)
 

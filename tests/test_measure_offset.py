@@ -63,10 +63,25 @@ def test_command_prints_millivolts(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert main(ARGUMENTS) == 0
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(figures["output_mv"]) == pytest.approx(-0.46, rel=1e-3)
-    # 2 mV of error charge over c2 moves v1 by -2 mV, and the output by 2 x 2 mV / 1995
+    assert float(figures["int1_output_mv"]) == pytest.approx(-0.46, rel=1e-3)
+    # 2 mV of error charge over c2 moves v1 by -2 mV, and the output by +2 x 2 mV / 1995
+    share = 2 * 2.0 / 10 ** (66 / 20)
     assert float(figures["int2_v1_mv"]) == pytest.approx(-2.0, rel=1e-4)
-    assert float(figures["int2_output_mv"]) == pytest.approx(-2 * 2.0 / 10 ** (66 / 20), rel=1e-3)
+    assert float(figures["int2_output_mv"]) == pytest.approx(share, rel=1e-3)
+    assert float(figures["output_mv"]) == pytest.approx(-0.46 + share, abs=2e-4)
+
+
+@pytest.mark.parametrize("error, sign", [(-40e-3, -1), (40e-3, 1)])
+def test_output_is_the_sum_of_both_shares(tmp_path, monkeypatch, capsys, error, sign):
+    # a large integrator 2 error on a slow drift, so that its share shows in the sum with its sign
+    drift_record(tmp_path, 1e-6, error=error)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert main(ARGUMENTS) == 0
+    figures = {name: float(value) for name, value in
+               (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+    assert figures["int1_output_mv"] == pytest.approx(0.115, rel=1e-3)
+    assert figures["int2_output_mv"] == pytest.approx(sign * 2 * 40.0 / 10 ** (66 / 20), rel=1e-3)
+    assert figures["output_mv"] == pytest.approx(figures["int1_output_mv"] + figures["int2_output_mv"], abs=1e-4)
 
 
 def test_short_record_fails():

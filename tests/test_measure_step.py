@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from measure import MeasurementError
-from measure.step import main, measure, shortest_pulse
+from measure.step import end_of_p1_change, main, measure, shortest_pulse
 from measure.waveform import read_columns
 
 AMPLITUDE = 0.2
@@ -75,7 +75,9 @@ def test_command_prints_figures(tmp_path):
         cwd=root, env={**os.environ, "SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
-    assert set(figures) == {"corner_hz", "dc_gain_db", "prefilter_hz", "fit_residual_mv", "p1_width_min_us"}
+    assert set(figures) == {"corner_hz", "dc_gain_db", "prefilter_hz", "fit_residual_mv", "p1_width_min_us",
+                            "output_end_change_uv"}
+    assert float(figures["output_end_change_uv"]) < 1e-3
     assert float(figures["p1_width_min_us"]) == pytest.approx(3.8, abs=1e-3)
     assert float(figures["corner_hz"]) == pytest.approx(250.21, rel=1e-3)
     assert float(figures["dc_gain_db"]) == pytest.approx(0.0, abs=0.01)
@@ -133,3 +135,51 @@ def test_a_settled_constant_offset_does_not_read_as_gain(tmp_path):
     fit = measure(path, AMPLITUDE, STEP_TIME)
     assert fit.dc_gain_db == pytest.approx(0.0, abs=0.01)
     assert fit.corner_hz == pytest.approx(250.21, rel=1e-3)
+
+
+# output change at the end of p1
+
+def kicked_output(ramps=None, clocks=12, period=7.8125e-6, kick=40e-3, tau=100e-9):
+    # p1 from 0.5 us to 4.3 us of each clock; the output dips as p1 rises and again just after p1
+    # falls, and settles with tau in between; ramps maps a clock to a slope held through its p1
+    time = np.arange(0.0, clocks * period, 5e-9)
+    phase = np.zeros_like(time)
+    vout = np.full_like(time, 0.2)
+    for clock in range(clocks):
+        rise = clock * period + 0.5e-6
+        fall = rise + 3.8e-6
+        during = (time >= rise) & (time < fall)
+        phase[during] = 1.2
+        after_rise = time >= rise
+        vout[after_rise] -= kick * np.exp(-(time[after_rise] - rise) / tau)
+        after_fall = time >= fall + 20e-9
+        vout[after_fall] -= 0.5 * kick * np.exp(-(time[after_fall] - fall - 20e-9) / tau)
+        slope = (ramps or {}).get(clock, 0.0)
+        vout[during] += slope * (time[during] - rise)
+    return time, vout, phase
+
+
+def test_settled_output_reads_no_change_despite_both_kicks():
+    time, vout, phase = kicked_output()
+    assert end_of_p1_change(time, vout, phase, 0.0) < 1e-12
+
+
+@pytest.mark.parametrize("ramps, worst", [({3: 2.0, 8: 6.0}, 3e-6), ({3: 6.0, 8: 2.0}, 3e-6), ({5: -4.0}, 2e-6)])
+def test_worst_change_over_half_a_microsecond(ramps, worst):
+    # slopes in V/s, so 6 V/s over the 0.5 us window is 3 uV
+    time, vout, phase = kicked_output({clock: slope for clock, slope in ramps.items()})
+    assert end_of_p1_change(time, vout, phase, 0.0) == pytest.approx(worst, rel=1e-3)
+
+
+def test_pulses_before_the_step_are_left_out():
+    time, vout, phase = kicked_output({1: 6.0, 8: 2.0})
+    assert end_of_p1_change(time, vout, phase, 3 * 7.8125e-6) == pytest.approx(1e-6, rel=1e-3)
+
+
+def test_no_edge_after_the_step_or_a_window_before_the_record_fails():
+    time, vout, phase = kicked_output()
+    with pytest.raises(MeasurementError, match="no p1 falling edge"):
+        end_of_p1_change(time, vout, phase, time[-1])
+    late = time >= 2e-6
+    with pytest.raises(MeasurementError, match="starts before the record"):
+        end_of_p1_change(time[late], vout[late], phase[late], 0.0, window=4e-6)
