@@ -13,7 +13,7 @@ corner_name_tt := tt
 corner_name_ss := ss_cold
 corner_name_ff := ff_hot
 
-.PHONY: all help check-variables setup rtl sim test signoff mc crossings layout layout-gds layout-image kit-rules model clean
+.PHONY: all help check-variables setup rtl sim test signoff mc crossings layout layout-gds layout-image kit-rules model model-parameters clean
 
 all: rtl test
 
@@ -30,7 +30,8 @@ build/rtl/aalf_divider.vvp: rtl/aalf_divider.sv rtl/aalf_divider_cosim.sv rtl/bu
 
 help:
 	@echo "targets:"
-	@echo "  make sim       whole-filter step on transistors, prints corner_hz and dc_gain_db (about 11 min)"
+	@echo "  make sim       whole-filter step on transistors, prints corner_hz and dc_gain_db"
+	@echo "                 (about 7.5 min: 448 s for range A at tt alone, signoff sim on commit 04304e4)"
 	@echo "  make test      the measurement tests"
 	@echo "  make signoff   signoff run, the project's sign-off"
 	@echo "  make rtl       builds the divider for d_cosim"
@@ -42,7 +43,8 @@ help:
 	@echo "                 prints its area and wiring capacitance (about 15 s)"
 	@echo "  make layout-image   redraws doc/aalf_int1_array.png from the drawn array"
 	@echo "  make kit-rules the project's own check of LU.b and the wide-line spacings on the drawn array"
-	@echo "  make model     not built yet"
+	@echo "  make model     builds the SystemVerilog model, fits its step in both ranges, prints corner_hz and dc_gain_db"
+	@echo "  make model-parameters   regenerates the model's default parameters from block simulations at tt"
 	@echo "variables of make sim:"
 	@echo "  RANGE=A|B      filter range (default A)"
 	@echo "  CORNER=tt|ss|ff   tt is 1.2 V and 25 C; ss runs ss_cold (1.08 V, -20 C, worst-case rhigh and cap_cmim);"
@@ -155,8 +157,13 @@ print(f"wiring capacitance: {figures[cell + '.wiring_fF']:.0f} fF")
 endef
 export PRINT_FIGURES
 
-model:
-	@echo "error: make $@ is not built yet (listed in signoff/pending)" >&2; exit 1
+# the SystemVerilog model's own step in both ranges, with the committed parameters
+model: setup
+	$(PYTHON) -m model.run --folder build/model
+
+# regenerates model/aalf_model_parameters.svh from the tone bench's block simulations at tt
+model-parameters: setup rtl layout-gds
+	$(PYTHON) tools/model_parameters.py
 
 clean:
 	rm -rf build

@@ -1,0 +1,8 @@
+// parameter file with a prefilter loss of 150 %, which the model itself must refuse
+`define AALF_PREFILTER_HZ 5100.0
+`define AALF_PREFILTER_LOSS 1.5
+`define AALF_OTA1_GAIN_DB 82.0
+`define AALF_OTA2_GAIN_DB 82.0
+`define AALF_OTA1_SETTLE_US 0.26
+`define AALF_OTA2_SETTLE_US 0.35
+`define AALF_OUTPUT_CM_V 0.6
