@@ -1,8 +1,8 @@
 #!/usr/bin/env bash
 # fixed-seed mismatch beyond the sign-off run, then writes mc/results_RANGE.md
 # mc/run.sh A runs every sweep of the range; mc/run.sh A offset ripple:tt reruns only those benches,
-# or one corner of a bench, and keeps the other runs' logs in build/mc, so the table names the commit
-# of each run
+# or one corner of a bench, and keeps the other runs' logs in build/mc. A run whose log is gone keeps
+# its rows from the table before, marked carried, so the table names the commit of each run.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 
@@ -37,30 +37,23 @@ done
 [ "$only" = "  " ] && rm -rf "$out"
 mkdir -p "$out"
 commit=$(git rev-parse --short HEAD 2>/dev/null || echo "not in git")
+# a run on a tree with uncommitted changes to tracked files says so beside its commit
+if [ "$commit" != "not in git" ] && ! git diff --quiet HEAD --; then
+  commit="$commit-modified"
+fi
 
 # the table is written again after every run, so a sweep cut short still leaves what it ran. Each
 # writer has its own temporary file, because two sweeps of one range may run side by side.
 write_table() {
-  local done="" missing="" run table
-  for run in $all; do
-    if [ -f "$out/$run.commit" ]; then done="$done $run"; else missing="$missing $run"; fi
-  done
+  local table
   table=$(mktemp "mc/results_$range.md.XXXXXX")
-  {
-    if [ -n "$done" ]; then
-      python3 tools/rows_table.py "mc/header_$range.md" "$out" $done
-    else
-      cat "mc/header_$range.md"
-    fi
-    printf '\n| run | commit | date |\n|---|---|---|\n'
-    for run in $done; do
-      printf '| %s | %s |\n' "$run" "$(sed 's/ / | /' "$out/$run.commit")"
-    done
-    if [ -n "$missing" ]; then
-      printf '\nNot run yet:%s\n' "$missing"
-    fi
-  } > "$table"
-  mv "$table" "mc/results_$range.md"
+  if python3 tools/rows_table.py "mc/header_$range.md" "$out" $all --config "$config" \
+      --carry "mc/results_$range.md" > "$table"; then
+    mv "$table" "mc/results_$range.md"
+  else
+    rm -f "$table"
+    return 1
+  fi
 }
 
 status=0
@@ -73,7 +66,7 @@ for sweep in $sweeps; do
     signoff sim "$config" "$bench" --corner "$corner" --samples "$samples" -j "$cores" --out "$out/$run" \
       > "$out/$run.log" 2>&1 || status=1
     echo "$commit $(date -u +%Y-%m-%d)" > "$out/$run.commit"
-    write_table
+    write_table || status=1
   done
 done
 exit $status

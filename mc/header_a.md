@@ -7,4 +7,7 @@ ripple rejection at tt and ff_hot (10), the range A corner and gain from a step 
 has settled, at tt (10), and both amplifiers' phase margins at every corner (10). The offset,
 ripple and stability benches run in range A, or need no filter clock at all, so they stand for range B too.
 A row's figure is its statistic where it has one (sigma for the offset) and otherwise the worst sample,
-with the spread of the samples after it.
+with the spread of the samples after it. A row with samples that gave no value names the first of them
+and then gives the spread of the samples that did. A run whose log is not kept keeps its rows from the
+table before, marked carried in the list of runs with the commit and date of the run that made them.
+A commit marked -modified ran with uncommitted changes to tracked files.

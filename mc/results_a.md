@@ -7,7 +7,9 @@ ripple rejection at tt and ff_hot (10), the range A corner and gain from a step 
 has settled, at tt (10), and both amplifiers' phase margins at every corner (10). The offset,
 ripple and stability benches run in range A, or need no filter clock at all, so they stand for range B too.
 A row's figure is its statistic where it has one (sigma for the offset) and otherwise the worst sample,
-with the spread of the samples after it.
+with the spread of the samples after it. A row with samples that gave no value names the first of them
+and then gives the spread of the samples that did. A run whose log is not kept keeps its rows from the
+table before, marked carried in the list of runs with the commit and date of the run that made them.
 
 | row | run | verdict | figure |
 |---|---|---|---|
@@ -27,10 +29,10 @@ with the spread of the samples after it.
 | cmfb2_stability | stability_ss_cold | met | 91.11 deg (at least 45) at ss_cold |
 | boost1_stability | stability_ss_cold | met | 72.93 deg (at least 45) at ss_cold |
 | boost2_stability | stability_ss_cold | met | 73.02 deg (at least 45) at ss_cold |
-| mc_ota1_stability | stability_ss_cold | not measured | 1 of 10 runs gave no value: at ss_cold sample 10, ngspice: Error: The operating point could not be simulated successfully., op simulation(s) aborted and 57 more; see build/mc/a/stability_ss_cold/spec/stability/ss_cold_sample_10/run.log |
-| mc_ota2_stability | stability_ss_cold | not measured | 1 of 10 runs gave no value: at ss_cold sample 10, ngspice: Error: The operating point could not be simulated successfully., op simulation(s) aborted and 57 more; see build/mc/a/stability_ss_cold/spec/stability/ss_cold_sample_10/run.log |
-| mc_cmfb1_stability | stability_ss_cold | not measured | 1 of 10 runs gave no value: at ss_cold sample 10, ngspice: Error: The operating point could not be simulated successfully., op simulation(s) aborted and 57 more; see build/mc/a/stability_ss_cold/spec/stability/ss_cold_sample_10/run.log |
-| mc_cmfb2_stability | stability_ss_cold | not measured | 1 of 10 runs gave no value: at ss_cold sample 10, ngspice: Error: The operating point could not be simulated successfully., op simulation(s) aborted and 57 more; see build/mc/a/stability_ss_cold/spec/stability/ss_cold_sample_10/run.log |
+| mc_ota1_stability | stability_ss_cold | met | 82.83 deg (at least 60) at ss_cold sample 7; 10 values from 82.83 to 83.51 |
+| mc_ota2_stability | stability_ss_cold | met | 85.37 deg (at least 60) at ss_cold sample 9; 10 values from 85.37 to 85.79 |
+| mc_cmfb1_stability | stability_ss_cold | met | 89.32 deg (at least 45) at ss_cold sample 5; 10 values from 89.32 to 89.8 |
+| mc_cmfb2_stability | stability_ss_cold | met | 90.96 deg (at least 45) at ss_cold sample 5; 10 values from 90.96 to 91.33 |
 | ota1_stability | stability_ff_hot | met | 78.82 deg (at least 60) at ff_hot |
 | ota2_stability | stability_ff_hot | met | 83.34 deg (at least 60) at ff_hot |
 | cmfb1_stability | stability_ff_hot | met | 88.42 deg (at least 45) at ff_hot |
@@ -41,8 +43,8 @@ with the spread of the samples after it.
 | mc_ota2_stability | stability_ff_hot | met | 83.16 deg (at least 60) at ff_hot sample 7; 10 values from 83.16 to 83.44 |
 | mc_cmfb1_stability | stability_ff_hot | met | 88.37 deg (at least 45) at ff_hot sample 3; 10 values from 88.37 to 88.64 |
 | mc_cmfb2_stability | stability_ff_hot | met | 90.9 deg (at least 45) at ff_hot sample 5; 10 values from 90.9 to 91.12 |
-| mc_corner_a | step_settled_a_tt | not measured | 1 of 10 runs gave no value: at tt sample 7, ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.000699289, timestep = 6.25e-19: cause unrecorded., tran simulation(s) aborted and 2 more; see build/mc/a/step_settled_a_tt/spec/step_settled_a/tt_sample_7/run.log |
-| mc_gain_a | step_settled_a_tt | not measured | 1 of 10 runs gave no value: at tt sample 7, ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.000699289, timestep = 6.25e-19: cause unrecorded., tran simulation(s) aborted and 2 more; see build/mc/a/step_settled_a_tt/spec/step_settled_a/tt_sample_7/run.log |
+| mc_corner_a | step_settled_a_tt | not measured | 1 of 10 runs gave no value: at tt sample 7, ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.000699289, timestep = 6.25e-19: cause unrecorded., tran simulation(s) aborted and 2 more; see build/mc/a/step_settled_a_tt/spec/step_settled_a/tt_sample_7/run.log; 9 samples gave values from 249.35 to 250.045 Hz |
+| mc_gain_a | step_settled_a_tt | not measured | 1 of 10 runs gave no value: at tt sample 7, ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.000699289, timestep = 6.25e-19: cause unrecorded., tran simulation(s) aborted and 2 more; see build/mc/a/step_settled_a_tt/spec/step_settled_a/tt_sample_7/run.log; 9 samples gave values from -0.10073 to -0.07881 dB |
 | ripple | ripple_tt | met | 65.907 dB (at least 46) at tt sample 9; 10 values from 65.907 to 92.253 |
 | ripple_stretch | ripple_tt | met | 65.907 dB (at least 60) at tt sample 9; 10 values from 65.907 to 92.253 |
 | ripple | ripple_ff_hot | met | 63.032 dB (at least 46) at ff_hot sample 7; 10 values from 63.032 to 86.994 |
@@ -54,14 +56,17 @@ with the spread of the samples after it.
 | offset | offset_ff_hot | met | 1.602409 mV (at most 3) at ff_hot, sigma of 100 samples |
 | offset_int2 | offset_ff_hot | met | 0.001393859 mV (at most 0.3) at ff_hot, sigma of 100 samples |
 
-| run | commit | date |
-|---|---|---|
-| stability_tt | 8332be5 | 2026-12-25 |
-| stability_ss_cold | 8332be5 | 2026-12-25 |
-| stability_ff_hot | 8332be5 | 2026-12-25 |
-| step_settled_a_tt | 8332be5 | 2026-12-25 |
-| ripple_tt | 8332be5 | 2026-12-25 |
-| ripple_ff_hot | 8332be5 | 2026-12-25 |
-| offset_tt | 6c6f896 | 2026-12-25 |
-| offset_ss_cold | 6c6f896 | 2026-12-25 |
-| offset_ff_hot | 8332be5 | 2026-12-25 |
+The runs marked carried were not run again, and their logs are not kept. Their rows are
+copied from the table before, with the commit and date of the run that made them.
+
+| run | commit | date | rows |
+|---|---|---|---|
+| stability_tt | 8332be5 | 2026-12-25 | carried, log not kept |
+| stability_ss_cold | ddec373 | 2026-12-26 | from its log |
+| stability_ff_hot | 8332be5 | 2026-12-25 | carried, log not kept |
+| step_settled_a_tt | ddec373 | 2026-12-26 | from its log |
+| ripple_tt | 8332be5 | 2026-12-25 | carried, log not kept |
+| ripple_ff_hot | 8332be5 | 2026-12-25 | carried, log not kept |
+| offset_tt | 6c6f896 | 2026-12-25 | carried, log not kept |
+| offset_ss_cold | 6c6f896 | 2026-12-25 | carried, log not kept |
+| offset_ff_hot | 8332be5 | 2026-12-25 | carried, log not kept |
