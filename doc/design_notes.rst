@@ -650,6 +650,30 @@ Offset row with integrator 1 alone, unexplained
    integration error of a mismatched sample. The slope of 16 uV a clock that had been seen at reltol 1e-4
    did not appear in this bench.
 
+Offset figure with integrator 1's share alone
+   The offset row asks for each amplifier with its switches, referred to the output, while output_mv held
+   integrator 1's error charge alone and integrator 2's share stood in a row of its own. Fix: output_mv
+   is now the sum of both shares of each sample, and int1_output_mv and int2_output_mv print the two
+   parts. offset_int2 stays as the evidence that the second share is small. Working integrator 1's
+   charge balance through with its summing node at -v1/A gives v2 = (cin vf + error1 - (cin + cfb)
+   v1/A)/cfb, so a shift of v1 reaches the output with the sign opposite to the one that int2_output_mv
+   had printed. The sign is corrected, which moves no sigma. The second share is still referred at the
+   66 dB floor of the gain budget, where the amplifiers give 80.6 to 85.7 dB, so it is overstated about
+   twelvefold and stays under a thousandth of the first.
+
+Output kicks at the phase edges unchecked
+   At the end of the ss_cold range A record the differential output falls by about a fifth as p1 rises,
+   and again as p2 starts, while CQ and Cfb come back from vcmo onto v2 against the 1 pF load. It
+   recovers within a few hundred ns, so the output is settled where the ports table says, at the end of
+   p1, but no row held that. Fix: measure.step prints output_end_change_uv, the largest peak-to-peak
+   change of the output over the 0.5 us that end 50 ns before each p1 falling edge (the instant at which
+   the step fit samples), over every p1 of the record, and rows output_hold_a and output_hold_b hold it
+   to 60 uV, 0.01 % of the full scale, at every corner. Applied to the ss_cold range A record of
+   signoff sim step_a at ss_cold on commit ddec373 (2026-12-26, 4 min 59 s alone), the new measurement
+   read 0.116 uV, with the deepest kick, at the last p1 rise, taking the output from 205.5 to 163.3 mV. The record holds about one solver
+   point in each window, because the step takes 0.5 us time steps there, so the figure is the change
+   between the points that ngspice kept.
+
 First-integrator array layout
 -----------------------------
 
@@ -853,6 +877,81 @@ make mc on a clean clone without the drawn array
    sweeps ran in trees where the GDS had already been drawn). Fix: make sim, signoff, mc and crossings
    draw the array first (make layout-gds), as .ci/run does.
 
+Stability operating point from the clocked transient's end
+   The stopped sample 10 at ss_cold was the bench's, not the loops': its clocked CMFB transient settled,
+   and then the .op with the DC loops closed failed gmin and source stepping from ngspice's own initial
+   guess. Fix: the closed-loop .op starts from the transient's last point. Every node of both OTAs,
+   both CMFBs with their reset dividers, the bias and the integrators around them gets a nodeset whose
+   level the transient writes with alterparam, and a reset reloads the circuit with the nodesets inside
+   an .if, so the transient's own operating point does not see them. Plain Newton then goes first
+   (optran 1 1 1 0 10u 0). With nodesets on fewer nodes (17, then 23) Newton failed in most samples or
+   ended in NaN from the nodes left at 0 V, and gmin stepping took over, so samples failed in turn (10,
+   then 9, then 1). With every node set, all 10 samples at each of tt, ss_cold and ff_hot gave a value,
+   and every closed-loop .op of 39 runs (those samples, the corners without mismatch, the crossings and
+   make mc) converged by Newton alone. Sample 10 reads 83.41, 85.71, 89.48 and 91.16 deg. Samples that
+   ran both ways, and the stability and saturation rows at every corner and crossing, moved by at most
+   0.01 deg, 0.01 dB and 0.001 mV. A sweep at one corner takes about 34 s on 4 cores, against 60 to 100 s.
+
+Mismatch tables after the stability fix
+   make mc RANGE=A BENCHES="stability:ss_cold step_settled_a:tt" ran the two sweeps whose tables had
+   hidden the samples that ran, on commit ddec373 with the stability fix and the table's new columns not
+   yet committed (55 min on 4 cores). The stability sweep at ss_cold gave 10 of 10 samples. The settled
+   range A step at tt gave 9 of 10, corner 249.350 to 250.045 Hz and DC gain -0.10073 to -0.07881 dB, the
+   same as on commit 8332be5. Sample 7 stopped again at 0.699289 ms with a 6.25e-19 s step, as before,
+   and stays a listed miss. That run's post script also held the new output_end_change_uv figure of
+   measure.step, which leaves corner and gain alone. mc/run.sh now marks a commit -modified when the
+   tree has uncommitted changes to tracked files.
+
+Model
+-----
+
+Prefilter pole and loss off the plan's figures
+   The plan put the prefilter's pole near 5.1 kHz at tt and 3.36 kHz at ss_cold, and its DC loss
+   R fs Cin at 0.7 % (1.0 % at ss_cold). The tone bench's block decks (benches/prefilter.sp, loaded by
+   one unit of Cin a side, driven through 1 kOhm) read a pole of 4599.1, 3024.1 and 7814.6 Hz at tt,
+   ss_cold and ff_hot, and a DC loss into the extracted first-integrator array, switched at 128 kHz, of
+   0.919, 1.364 and 0.557 % (signoff sim tone at each corner, 2026-12-26, uncommitted tree on commit
+   ddec373). The legs hold 176 squares of rhigh, where the old cell comment said 190, and with 60 pF
+   the tt pole implies about 288 kOhm a leg, for which R fs Cin would be 0.74 %. Neither the gap to
+   1360 ohm a square nor the loss above 0.74 % was looked into further. Nothing needed changing: the range A DC gain is -0.089 to -0.128 dB against 0.2, and the alias rejection is 24.2 dB
+   at ff_hot against 20. The cell comment now gives the measured figures. At 127.95 kHz the .ac is
+   within 0.00025 dB of a first-order section at the same pole, so the model's first-order prefilter
+   holds there.
+
+What the step fit's prefilter pole holds
+   The step fit reads the chain's first-order pole at 3070.6 Hz at ss_cold (step_a), against the
+   3024.1 Hz of the .ac. The difference is the sampling capacitor: each p1 it joins the prefilter
+   emptied and takes the share k of its charge, so the prefilter's error decays by (1 - k) a^2 a clock
+   rather than a^2, which adds k fs / 2 pi to the pole. With the ss_cold loss of 1.364 % the model's
+   k is 0.00206, which adds 42 Hz and gives 3066 Hz. The fitted pole therefore holds the prefilter and the
+   sampling capacitor's load, and the alias row depends on the .ac pole alone, which the tone bench
+   prints at every corner.
+
+Range B's prefilter loss is not a quarter of range A's
+   The R fs Cin picture gives range B a quarter of range A's loss. With the model's share k and the
+   exact steady state the ratio is 0.355 at a 5.1 kHz pole, because a range B clock of 31.25 us is about
+   one time constant of the prefilter, so it does not recover fully between samples. The model's test
+   checks the exact value.
+
+Block decks of the tone bench
+   The prefilter deck's .ac figures came out empty ('RHS invalid'): the vectors that meas creates stay
+   in their analysis's plot, so the deck copies them to const before the transient. ``ac lin 2 10 100``
+   gave a single row ('indexing a scalar'), so the gain deck sweeps ``ac dec 10 10 100`` and reads with
+   ``meas find at=``. With 40 clocks the ss_cold loss was still settling (1.3574 against 1.3641 % after
+   64 clocks), so the loss transient runs 64. The amplifiers' gain is read at 10 Hz at their own pins,
+   and the deck fails if that reading lies more than 0.1 dB below the DC gain of one pole fitted through
+   the 10 Hz and 100 Hz readings (OTA2 at ss_cold is the worst good case, 0.79 dB apart and 0.009 dB
+   short). A fixed 1 dB bound on the two readings had rejected the planted fault's 3.95 dB at ff_hot
+   and reported no gain at all.
+
+Planted fault for the model's figure
+   Two slips were tried before the one that is planted: side p's boost reference on vbpc gave 82.3 dB at
+   ss_cold, which the row does not catch, and both references on vbpc gave 79.6 dB there. The planted
+   patch puts side p's boost reference gate on foldp, the boost input's own node, which leaves that
+   amplifier nothing to amplify. OTA1's gain then reads 46.98, 47.11 and 50.02 dB at tt, ss_cold and
+   ff_hot while the tone bench still prints every figure, and the transfer settling grows to 3.9 to
+   4.8 us (signoff sim tone in scratch copies, 2026-12-26).
+
 Tool facts
 ----------
 
@@ -930,6 +1029,36 @@ Tool facts
   into a variable, where ``if $a eq $b`` does not.
 * ``signoff sim`` runs no post-processing for a run whose ngspice log holds an error, even when the
   analyses after it finished, and reports that run's rows as not measured.
+* Verilator 5.046 truncates ``$realtime`` to whole time units where it appears inside an arithmetic
+  expression (``$realtime * 1.0e-9`` at 3906.249 ns gave 3.906e-6). Read alone into a variable it is
+  exact, so the model and its testbench read it first.
+* Verilator takes any comment that begins with the word "verilator" as a pragma and stops with
+  BADVLTPRAGMA.
+* Icarus's ``$fstrobe`` takes plain variables only. It says "sorry" for an expression and drops the row.
+* Where the input ends before a later conversion, Verilator's ``$sscanf`` returns -1 and Icarus the count
+  so far, so the testbench reads each plusarg with ``%f`` alone and rejects trailing text.
+* Delays taken from plusargs give Verilator ZERODLY warnings, which ``--binary`` treats as errors. The
+  model's builds use ``--sched-zero-delay``.
+* Neither Icarus nor Verilator searches the including file's folder for an ``include`` by default, so the
+  model's users pass the model folder with ``-I``. Defines made in one file carry into the files after
+  it on the same command line in both, which is how a bench's parameter file overrides the defaults.
+* /usr/bin/iverilog is Icarus 12, which rejects ``break``. Icarus 13 is /usr/local/bin/iverilog, first on
+  the PATH.
+* A command bench gets no kit standard cells in $SIGNOFF_NETLIST and no .spiceinit in its folder. Inside
+  ``signoff sim`` its environment had PDK=ihp-sg13g2 and SPICE_USERINIT_DIR set to signoff's own folder.
+  measure/deck.py sets both itself, copies the kit's .spiceinit into the run folder, and includes the
+  kit's standard-cell netlist unless the cells' netlist already defines them.
+* A command bench's ``cell`` may be a list of blocks, and a drawn block among them comes extracted.
+* ``reset`` after ``alterparam`` rebuilds the circuit from the deck in memory, without reading include
+  files again. It keeps the mismatch draws, the plots and the const vectors, and evaluates ``.if`` again.
+  It drops every alter, sets the options back (reltol 1e-3, trapezoidal) and applies the netlist's
+  ``.save`` lines again, which then limit the next analysis.
+* An .op does not start from the previous analysis's solution. Dynamic gmin stepping sets the node
+  voltages to zero and starts near 1e-3 S, so nodesets steer only its first step.
+* ``signoff sim`` cannot run one mismatch sample alone, because sample N uses seed N and ``--seed`` only
+  moves the base. A sample is run again by hand in a copy of its run folder, with the kit's .spiceinit
+  and PDK=ihp-sg13g2. A ``--samples`` log names only the first run that failed, and each sample's figures
+  are in its own run.log and post.log.
 
 Kit rule script
 ---------------

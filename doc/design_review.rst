@@ -253,3 +253,69 @@ calculations and short scratch simulations of single stages and of one amplifier
 Checked and found sound at that review: no late, shortened or runt clkf pulse can make the two phase
 sets overlap, because every line of phase 1 needs d2 high and every line of phase 2 needs d2 low, and a
 46.5 ns late clkf edge shortens only p1.
+
+Review of the drawn array
+=========================
+
+The filter with its first-integrator array drawn and extracted was read again: the phase generator,
+amplifier, bias, prefilter, CMFB and second-integrator netlists, both sign-off configurations, the CI
+script, the open list, the crossings and mismatch results, this table and the layout picture. The
+review also ran make sim at ss_cold and make test on a fresh clone, the phases bench at ss_cold, the
+mismatch stability sweep at ss_cold, and read the output of the ss_cold step record edge by edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - offset.output_mv held integrator 1's error charge alone, while the offset row asks for each
+       amplifier with its switches, referred to the output.
+     - moderate
+     - The figure is the sum of both integrators' shares, sample by sample. The second share's sign,
+       printed the wrong way round before, follows from integrator 1's charge balance.
+     - Row offset (sigma of 30 samples, every corner). Row offset_int2 keeps the second share at a
+       tenth of the limit. tests/test_measure_offset.py checks the sum with either sign.
+   * - A2
+     - In mc/results_a.md a row with one sample that gave no value printed only "not measured", so the
+       nine range A corners and gains at tt and the nine stability margins at ss_cold were in no result.
+     - moderate
+     - tools/rows_table.py prints the spread of the samples that gave a value beside a listed miss, and
+       carries the rows of runs whose logs are not kept, with their own commits. The two sweeps
+       concerned were run again.
+     - mc/results_a.md from make mc RANGE=A BENCHES="stability:ss_cold step_settled_a:tt", and
+       tests/test_rows_table.py.
+   * - A3
+     - Sample 10 of the stability sweep at ss_cold stopped on the .op with the DC loops closed, after
+       its clocked CMFB transient had settled.
+     - minor
+     - The .op starts from the transient's last point, with a nodeset on every node of both amplifiers,
+       both CMFBs and the bias, and plain Newton first. Sample 10 then gave a value, and every closed-loop
+       .op of 39 runs converged by Newton alone.
+     - The stability sweep at ss_cold in mc/results_a.md (10 of 10 samples), and the stability rows at
+       every corner.
+   * - A4
+     - The output kicks by about a fifth at each phase edge and recovers within a few hundred ns. It is
+       settled at the end of p1, where the ports table puts it, but no row held that.
+     - moderate
+     - measure.step reads the largest change of the output over the 0.5 us that end at the step fit's
+       sampling instant, every p1 of the record. The model's output is the value at the end of p1.
+     - Rows output_hold_a and output_hold_b (60 uV, 0.01 % of full scale), every corner.
+   * - A5
+     - The step fit reads the chain's first-order pole at 3.07 kHz at ss_cold, where the plan put the
+       prefilter at 3.36 kHz.
+     - minor
+     - The tone bench prints the prefilter's pole from its .ac, loaded by the sampling capacitor. It
+       reads 3.02 kHz at ss_cold. The fitted pole also holds the charge that the emptied sampling
+       capacitor takes each clock, which adds about 42 Hz there (design notes, What the step fit's
+       prefilter pole holds).
+     - Figure tone.prefilter_hz at every corner, and row alias.
+   * - A6
+     - make help gave about 11 min for make sim, and the README about T.
+     - minor
+     - One figure, 448 s for range A at tt alone, from a named run, in make help and the README.
+     - make help and the README's Run time.
