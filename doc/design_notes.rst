@@ -900,7 +900,9 @@ Mismatch tables after the stability fix
    same as on commit 8332be5. Sample 7 stopped again at 0.699289 ms with a 6.25e-19 s step, as before,
    and stays a listed miss. That run's post script also held the new output_end_change_uv figure of
    measure.step, which leaves corner and gain alone. mc/run.sh now marks a commit -modified when the
-   tree has uncommitted changes to tracked files.
+   tree has uncommitted changes to tracked files. The stability sweep at ss_cold then ran once more on
+   commit 356b76c, with everything committed (32 s on 4 cores), and gave the same figures, so the
+   table names that commit for it.
 
 Model
 -----

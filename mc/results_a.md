@@ -10,6 +10,7 @@ A row's figure is its statistic where it has one (sigma for the offset) and othe
 with the spread of the samples after it. A row with samples that gave no value names the first of them
 and then gives the spread of the samples that did. A run whose log is not kept keeps its rows from the
 table before, marked carried in the list of runs with the commit and date of the run that made them.
+A commit marked -modified ran with uncommitted changes to tracked files.
 
 | row | run | verdict | figure |
 |---|---|---|---|
@@ -62,7 +63,7 @@ copied from the table before, with the commit and date of the run that made them
 | run | commit | date | rows |
 |---|---|---|---|
 | stability_tt | 8332be5 | 2026-12-25 | carried, log not kept |
-| stability_ss_cold | ddec373 | 2026-12-26 | from its log |
+| stability_ss_cold | 356b76c | 2026-12-26 | from its log |
 | stability_ff_hot | 8332be5 | 2026-12-25 | carried, log not kept |
 | step_settled_a_tt | ddec373 | 2026-12-26 | from its log |
 | ripple_tt | 8332be5 | 2026-12-25 | carried, log not kept |
