@@ -3,8 +3,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from measure import MeasurementError, deck, model_parameters, run_folder, step
-from model.run import ModelError, Step, simulate, write_parameters
+from measure import deck, model_parameters, step
+from model.run import Step, simulate
 
 AMPLITUDE = 0.2
 STEP_TIME = 17.578125e-6
@@ -15,11 +15,7 @@ FILTER = model_parameters.BLOCKS + ["aalf_int2_array", "aalf_phases"]
 
 
 def compute(folder):
-    figures, notes = model_parameters.simulate_blocks(folder / "blocks")
-    parameters = model_parameters.from_figures(figures)
-    model_parameters.write_json(folder / "parameters.json", parameters)
-    write_parameters(folder / "aalf_model_parameters.svh", parameters,
-                     "model parameters from the block decks of the model bench in this folder")
+    figures, parameters, notes = model_parameters.prepare(folder, "model")
 
     # the model's step, then the transistors' own at the same corner
     record = simulate(folder / "model", False, Step(AMPLITUDE, STEP_TIME), STOP, parameters=parameters)
@@ -44,17 +40,7 @@ def compute(folder):
 
 
 def main():
-    try:
-        folder = run_folder()
-        lines, notes = compute(folder)
-    except (MeasurementError, ModelError, ArithmeticError, ValueError, OSError) as error:
-        print(f"model: {type(error).__name__}: {error}".splitlines()[0], file=sys.stderr)
-        return 1
-    for note in notes:
-        print(f"model: note: {note}", file=sys.stderr)
-    for line in lines:
-        print(line)
-    return 0
+    return model_parameters.run_bench("model", compute)
 
 
 if __name__ == "__main__":

@@ -5,8 +5,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import numpy as np
 
-from measure import MeasurementError, model_parameters, run_folder, tone
-from model.run import ModelError, Sine, simulate, write_parameters
+from measure import model_parameters, tone
+from model.run import Sine, simulate
 
 AMPLITUDE = 0.25
 SIGNAL_HZ = 50.0
@@ -20,11 +20,7 @@ SIGNAL_UPDATE_NS = 1000.0
 
 
 def compute(folder):
-    figures, notes = model_parameters.simulate_blocks(folder / "blocks")
-    parameters = model_parameters.from_figures(figures)
-    model_parameters.write_json(folder / "parameters.json", parameters)
-    write_parameters(folder / "aalf_model_parameters.svh", parameters,
-                     "model parameters from the block decks of the tone bench in this folder")
+    figures, parameters, notes = model_parameters.prepare(folder, "tone")
 
     signal_record = simulate(folder / "model", False, Sine(AMPLITUDE, SIGNAL_HZ, SIGNAL_UPDATE_NS), STOP,
                              parameters=parameters)
@@ -51,17 +47,7 @@ def compute(folder):
 
 
 def main():
-    try:
-        folder = run_folder()
-        lines, notes = compute(folder)
-    except (MeasurementError, ModelError, ArithmeticError, ValueError, OSError) as error:
-        print(f"tone: {type(error).__name__}: {error}".splitlines()[0], file=sys.stderr)
-        return 1
-    for note in notes:
-        print(f"tone: note: {note}", file=sys.stderr)
-    for line in lines:
-        print(line)
-    return 0
+    return model_parameters.run_bench("tone", compute)
 
 
 if __name__ == "__main__":

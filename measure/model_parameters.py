@@ -1,8 +1,10 @@
 import json
 import math
+import sys
 from pathlib import Path
 
-from measure import MeasurementError, deck
+from measure import MeasurementError, deck, run_folder
+from model.run import ModelError, write_parameters
 
 BLOCKS = ["aalf_prefilter", "aalf_int1_array", "aalf_ota", "aalf_cmfb", "aalf_bias"]
 
@@ -120,3 +122,27 @@ def read_json(path):
     except (UnicodeDecodeError, json.JSONDecodeError) as error:
         raise MeasurementError(f"{path} is not JSON: {error}") from None
     return check(parameters)
+
+
+def prepare(folder, bench):
+    """Block simulations at the bench's corner, written into folder as the model's parameters."""
+    figures, notes = simulate_blocks(folder / "blocks")
+    parameters = from_figures(figures)
+    write_json(folder / "parameters.json", parameters)
+    write_parameters(folder / "aalf_model_parameters.svh", parameters,
+                     f"model parameters from the block decks of the {bench} bench in this folder")
+    return figures, parameters, notes
+
+
+def run_bench(bench, compute):
+    """Print the figures that compute finds in the run folder, or one error line and no figure."""
+    try:
+        lines, notes = compute(run_folder())
+    except (MeasurementError, ModelError, ArithmeticError, ValueError, OSError) as error:
+        print(f"{bench}: {type(error).__name__}: {error}".splitlines()[0], file=sys.stderr)
+        return 1
+    for note in notes:
+        print(f"{bench}: note: {note}", file=sys.stderr)
+    for line in lines:
+        print(line)
+    return 0
