@@ -31,7 +31,7 @@ build/rtl/aalf_divider.vvp: rtl/aalf_divider.sv rtl/aalf_divider_cosim.sv rtl/bu
 help:
 	@echo "targets:"
 	@echo "  make sim       whole-filter step on transistors, prints corner_hz and dc_gain_db"
-	@echo "                 (about 7.5 min: 448 s for range A at tt alone, signoff sim on commit 04304e4)"
+	@echo "                 (about 5.3 min: T, 316 s for range A at tt alone on commit fc3ac52, README Run time)"
 	@echo "  make test      the measurement tests"
 	@echo "  make signoff   signoff run, the project's sign-off"
 	@echo "  make rtl       builds the divider for d_cosim"

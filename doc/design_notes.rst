@@ -565,6 +565,13 @@ Time points of the whole-filter transient
    start of its deck to the end of its log (signoff sim, commit 04304e4, extracted array, 2026-12-25),
    and read 249.61 Hz and -0.0890 dB as before. That is T on a quiet machine, against the 5 min aimed at.
 
+   The same deck, run as the model bench's own transistor step at tt (signoff sim model on commit
+   fc3ac52, 2026-12-26, nothing else running), took 316 s from its deck to the end of its record, with
+   the same 249.61 Hz and -0.0890 dB, and inside the CI run of commit 126978e each range A step took 298
+   to 330 s with other runs beside it. The deck and its figures did not change, so the machine ran about
+   1.4 times faster that day. The CI run then took 1662 s, within the 30 min aimed at, and T stays over
+   its 5 min.
+
 Offset bench cost
    A mismatch sample of the offset bench took about 220 s of CPU time at reltol 1e-4 with xtrtol left at
    1, too slow for 100 samples at each corner. With xtrtol 7 and chgtol 1e-13 it took 30,756 and 30,594
@@ -659,7 +666,10 @@ Offset figure with integrator 1's share alone
    v1/A)/cfb, so a shift of v1 reaches the output with the sign opposite to the one that int2_output_mv
    had printed. The sign is corrected, which moves no sigma. The second share is still referred at the
    66 dB floor of the gain budget, where the amplifiers give 80.6 to 85.7 dB, so it is overstated about
-   twelvefold and stays under a thousandth of the first.
+   twelvefold and stays under a thousandth of the first. The CI run of commit 126978e read a sigma of
+   1.555 mV for the sum over its 30 samples and 0.0014 mV for the second share. The 100-sample offset
+   sweeps in mc/results_a.md ran before this change and hold integrator 1's share alone; they were not
+   run again.
 
 Output kicks at the phase edges unchecked
    At the end of the ss_cold range A record the differential output falls by about a fifth as p1 rises,
@@ -925,9 +935,11 @@ What the step fit's prefilter pole holds
    3024.1 Hz of the .ac. The difference is the sampling capacitor: each p1 it joins the prefilter
    emptied and takes the share k of its charge, so the prefilter's error decays by (1 - k) a^2 a clock
    rather than a^2, which adds k fs / 2 pi to the pole. With the ss_cold loss of 1.364 % the model's
-   k is 0.00206, which adds 42 Hz and gives 3066 Hz. The fitted pole therefore holds the prefilter and the
-   sampling capacitor's load, and the alias row depends on the .ac pole alone, which the tone bench
-   prints at every corner.
+   k is 0.00206, which adds 42 Hz and gives 3066 Hz. The model bench, which fits the model's step and the
+   transistors' step alike, read 3066.0 against 3070.6 Hz at ss_cold, 4641.9 against 4650.2 Hz at tt and
+   7858.8 against 7880.5 Hz at ff_hot (CI run of commit 126978e), where the .ac gives 3024.1, 4599.1 and
+   7814.6 Hz. The fitted pole therefore holds the prefilter and the sampling capacitor's load, and the
+   alias row depends on the .ac pole alone, which the tone bench prints at every corner.
 
 Range B's prefilter loss is not a quarter of range A's
    The R fs Cin picture gives range B a quarter of range A's loss. With the model's share k and the

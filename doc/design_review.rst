@@ -317,5 +317,5 @@ mismatch stability sweep at ss_cold, and read the output of the ss_cold step rec
    * - A6
      - make help gave about 11 min for make sim, and the README about T.
      - minor
-     - One figure, 448 s for range A at tt alone, from a named run, in make help and the README.
+     - One figure, T of 316 s for range A at tt alone on commit fc3ac52, in make help and the README.
      - make help and the README's Run time.

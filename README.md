@@ -23,13 +23,14 @@ devices, from -20 to 85 C.
 ## Results
 
 Every figure below comes from the CI sign-off run (`signoff run signoff/aalf.toml` in .ci/run) of commit
-04304e4 on a clean clone with a copy of the shared documents beside it, 2026-12-26. Every figure equals
-that of the CI run of commit e1a416c (2026-12-25), the last one before it that changed a circuit or
-bench. The first-integrator array is simulated from its extracted layout (capacitance only) in every
-bench that holds it, the other blocks from their schematics, and the SystemVerilog model is not built.
-The corners are the specification's: tt at 1.2 V and 25 C, ss_cold (ss, 1.08 V, -20 C, worst-case
-resistors and capacitors) and ff_hot (ff, 1.32 V, 85 C, best case). Ripple gives the worse of its two
-mismatch samples, offset the sigma of 30 mismatch samples (100-sample sweeps are in mc/results_a.md).
+126978e on a clean clone with a copy of the shared documents beside it, 2026-12-26. The first-integrator
+array is simulated from its extracted layout (capacitance only) in every bench that holds it, the other
+blocks from their schematics. The alias row comes from the SystemVerilog model, with its parameters from
+block simulations at the same corner, and the model row compares the model with the extracted
+transistors. The corners are the specification's: tt at 1.2 V and 25 C, ss_cold (ss, 1.08 V, -20 C,
+worst-case resistors and capacitors) and ff_hot (ff, 1.32 V, 85 C, best case). Ripple gives the worse of
+its two mismatch samples, offset the sigma of 30 mismatch samples (100-sample sweeps are in
+mc/results_a.md).
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
@@ -37,16 +38,19 @@ mismatch samples, offset the sigma of 30 mismatch samples (100-sample sweeps are
 | range B corner (step fit) | 60.625 to 64.375 Hz | 62.486 | 62.494 | 62.469 | met |
 | range A DC gain | -0.2 to 0.2 dB | -0.089 | -0.128 | -0.059 | met |
 | range B DC gain | -0.2 to 0.2 dB | -0.036 | -0.045 | -0.030 | met |
+| alias, 127.95 kHz tone against 50 Hz (model) | at least 20 dB | 28.7 | 32.3 | 24.2 | met |
 | supply ripple rejection, 20 mV at 1 kHz | at least 46 dB (stretch 60) | 74.2 | 77.5 | 69.3 | met, stretch too |
 | input noise, 0.5 to 250 Hz (estimate) | at most 60 uVrms | 51.4 | - | - | met, estimate |
 | supply current, range A | at most 36 uA | 25.3 | - | - | met |
-| output offset, sigma | at most 3 mV | 1.56 | - | - | met |
+| output offset, both integrators, sigma | at most 3 mV | 1.55 | - | - | met |
+| model corner against extracted transistors | within 1.5 % | 0.20 | 0.18 | 0.23 | met |
 | OTA1 / OTA2 differential phase margin | at least 60 deg | 81.4 / 84.7 | 83.3 / 85.6 | 78.8 / 83.3 | met |
 | CMFB1 / CMFB2 phase margin | at least 45 deg | 88.8 / 91.0 | 89.4 / 91.1 | 88.4 / 91.0 | met |
 | bias start-up from a 100 us ramp | at most 200 us | 84.4 | 86.8 | 83.0 | met |
-| alias (127.95 kHz tone against 50 Hz) | at least 20 dB | - | - | - | not measured: needs the model |
-| model against extracted transistors | within 1.5 % | - | - | - | not measured: no model |
 | divider bench, reset test, routing, slack | 0 errors, slack at least 0 | - | - | - | not measured: not built |
+
+In the model row the model read 250.12, 249.67 and 250.34 Hz against the transistors' 249.61, 249.22 and
+249.77 Hz, and a DC gain of -0.081, -0.120 and -0.050 dB against -0.089, -0.128 and -0.059 dB.
 
 Rows of the project's own, from the same run:
 
@@ -57,6 +61,7 @@ Rows of the project's own, from the same run:
 | the same 0.1 ms after release, range A | within 50 mV | -5.4 / -4.4 | -1.2 / -1.3 | -11.3 / -8.6 |
 | the same 0.1 ms after release, range B | within 50 mV | -8.7 / -8.2 | -2.2 / -2.0 | -25.7 / -24.8 |
 | shortest p1 pulse of the record, range A / B | at least 3.75 us | 3.835 / 3.859 | 3.833 / 3.819 | 3.864 / 3.863 |
+| output change over the last 0.5 us before each p1 falls, range A / B | at most 60 uV | 0.006 / 0.30 | 0.12 / 1.21 | 0.003 / 0.026 |
 | vcmo / vcmi against VDD/2 and VDD/4 through reset | within 5 mV | 0.016 / 0.034 | 0.003 / 0.008 | 0.204 / 0.223 |
 | output common mode at the end of reset | within 20 mV | 3.09 | -1.34 | 9.95 |
 | phase non-overlap | 20 to 150 ns | 45.5 | 62.2 | 37.1 |
@@ -64,18 +69,25 @@ Rows of the project's own, from the same run:
 | slowest phase edge, 10 to 90 % | at most 20 ns | 1.67 | 2.73 | 1.31 |
 | OTA1 / OTA2 transfer settling to 0.01 % | at most 3.5 us | 0.26 / 0.35 | 0.37 / 0.51 | 0.17 / 0.23 |
 | OTA1 / OTA2 gain-boost loop phase margin | at least 45 deg | 72.4 / 72.5 | 72.9 / 73.0 | 71.1 / 71.2 |
+| OTA1 gain with its loads, as the tone bench gives it to the model | at least 66 dB | 83.6 | 85.7 | 80.6 |
 | smallest saturation margin at the corner's supply | at least 50 mV | 76.1 | 58.2 | 101.0 |
 | the same at 1.08 V / 1.32 V | at least 50 mV | 69.2 / 82.5 | 58.2 / 91.1 | 83.7 / 101.0 |
 | OTA1 / OTA2 output range per side at 1.08 V | at least 165 mV | 271.0 / 271.4 | 328.4 / 328.2 | 180.1 / 179.5 |
+| integrator 2's share of the output offset, sigma | at most 0.3 mV | 0.0014 | - | - |
 | offset without mismatch (floor and layout) | within 0.3 mV | -0.0014 | - | - |
 | first-integrator array's charge gain, extracted | 0.99 to 1.01 | 0.9975 | 0.9977 | 0.9972 |
 
+The tone bench also printed the prefilter's pole from its .ac, loaded by the sampling capacitor: 4599,
+3024 and 7815 Hz at tt, ss_cold and ff_hot. The step fit's first-order pole, 3071 Hz at ss_cold, also
+holds the load of the sampling capacitor (design notes, What the step fit's prefilter pole holds).
+
 The same runs applied the planted faults to copies: the phase generator with its p1 and p1e drivers
-swapped failed the early-lead row, and the drawn array with Cinp's top plate left open failed the array's
-charge-gain row, as each must. The verdict of signoff/aalf.toml was SIGNOFF OPEN, with every failure on
-signoff/pending, and that of signoff/aalf_int1_array.toml was SIGNOFF PASS. signoff noted that one
-operating point of the swing bench converged only by ngspice's transient fallback. That is one .op of its
-bisection at ss_cold, where the outputs then rest 0.4 mV below the clocked common mode (0.5371 against
+swapped failed the early-lead row, a boost amplifier's reference on its input node failed the row on
+OTA1's gain, and the drawn array with Cinp's top plate left open failed the array's charge-gain row, as
+each must. The verdict of signoff/aalf.toml was SIGNOFF OPEN, with every failure on signoff/pending
+(the divider's five rows), and that of signoff/aalf_int1_array.toml was SIGNOFF PASS. signoff noted that
+one operating point of the swing bench converged only by ngspice's transient fallback. That is one .op of
+its bisection at ss_cold, where the outputs then rest 0.4 mV below the clocked common mode (0.5371 against
 0.5375 V), against 0.05 mV at tt (design notes, OTA load benches at ss_cold on a transient operating
 point).
 
@@ -107,7 +119,7 @@ vcmi ladder. No switch is placed across CA or CB, because its leakage would be i
 
 | block | file | function |
 |---|---|---|
-| aalf_prefilter | cells/aalf_prefilter.spice | rhigh legs and a differential cap_cmim, pole near 5 kHz |
+| aalf_prefilter | cells/aalf_prefilter.spice | rhigh legs and a differential cap_cmim, pole at 4.6 kHz at tt |
 | aalf_ota | cells/aalf_ota.spice | folded cascode with PMOS input and gain-boosted NMOS cascodes, used twice |
 | aalf_cmfb | cells/aalf_cmfb.spice | switched-capacitor common-mode feedback and output reset divider, used twice |
 | aalf_int1_array | cells/aalf_int1_array.spice | Cin, Cfb, CA, their switches and the summing-node reset |
@@ -116,6 +128,7 @@ vcmi ladder. No switch is placed across CA or CB, because its leakage would be i
 | aalf_bias | cells/aalf_bias.spice | constant-gm bias with start-up, vcmo and vcmi ladder |
 | aalf_core | cells/aalf_core.spice | the whole filter, included by the benches |
 | aalf_divider | rtl/aalf_divider.sv | glitch-free range divider on sg13g2_stdcell, run in ngspice through d_cosim |
+| aalf_model | model/aalf_model.sv | real-valued SystemVerilog model of the whole filter, for chip simulations |
 
 ## Ports
 
@@ -130,14 +143,16 @@ vcmi ladder. No switch is placed across CA or CB, because its leakage would be i
 
 ## Use
 
-A fresh machine needs the IHP SG13G2 kit under PDK_ROOT, ngspice 45 with XSPICE, Icarus Verilog, KLayout
-and `signoff`, which the machine image provides. Each of these commands installs the Python packages it needs
+A fresh machine needs the IHP SG13G2 kit under PDK_ROOT, ngspice 45 with XSPICE, Icarus Verilog 13,
+Verilator 5, KLayout and `signoff`, which the machine image provides. Each of these commands installs the Python packages it needs
 and builds the divider first. `make help` lists the targets and variables.
 
 ```
 make sim RANGE=A                      # whole-filter step at typical, prints corner_hz and dc_gain_db
 make sim RANGE=B CORNER=ss TEMP=-20   # any range, corner (tt, ss, ff), TEMP from -20 to 85 and VDD
-make test                             # the measurement tests
+make test                             # the measurement and model tests
+make model                            # the SystemVerilog model's own step in both ranges, corner and gain
+make model-parameters                 # the model's defaults again, from block simulations at tt
 make signoff                          # signoff run, the project's sign-off
 make help                             # targets and variables
 make crossings                        # each block's shortest bench at the crossings, crossings/results.md
@@ -158,7 +173,8 @@ CORNER names a whole corner of the specification, not only the transistors:
 TEMP and VDD replace the corner's own temperature and supply, so slow transistors at another supply or
 temperature are `make sim CORNER=ss VDD=1.2` or `make sim CORNER=ss TEMP=85`, with wcs passives still.
 Each variable is checked before anything is built, and a value that is not a number or lies outside the
-specification's range stops make with a one-line error. `make sim` takes about T (see Run time).
+specification's range stops make with a one-line error. `make sim RANGE=A` takes about 5.3 min (T, 316 s
+alone at tt on commit fc3ac52, see Run time), as make help says.
 
 `signoff` is the tool that the project needs for sign-off. It runs every bench at the typical, slow and
 fast corners, with fixed-seed mismatch where a row asks for it, and judges each figure against the
@@ -222,6 +238,50 @@ charge gain reads 0.25 % low, partly because its netlist adds about 1.7 fF betwe
 unit and about 1.1 fF between those of each input or feedback unit. Whole-filter benches simulate the
 extracted array.
 
+## Model
+
+model/aalf_model.sv is the filter's real-valued model for chip simulations. It runs in Icarus 13
+(`iverilog -g2012`) and Verilator 5 (`verilator --binary`), with the model folder on the include path
+(`-I model`), and is instantiated as
+
+```
+real vp, vn, op, on;
+aalf_model #(.RANGE(1'b1)) u_lpf (.clk(clk), .vinp(vp), .vinn(vn), .voutp(op), .voutn(on));
+```
+
+RANGE 1'b0 is range A and 1'b1 range B. clk is the 128 kHz bench clock. The model has no reset, so in
+range B it keeps the first clk pulse after time zero and every fourth one after it.
+
+The prefilter is a continuous first-order section, updated exactly at every input change and clock edge
+as an exponential over the time since the last event. At each p1 the sampling capacitor, emptied in the
+transfer phase, joins the prefilter and takes a share of its charge, which is what costs the DC loss.
+Each integrator is its charge equation at the filter clock, with its amplifier's summing node at -v/A
+and the incomplete settling of the transfer phase. The output is the value that the circuit holds at the
+end of p1. It changes once, at the start of p2, and leaves out the kicks that the real output shows at
+each phase edge.
+
+| parameter | meaning | default |
+|---|---|---|
+| PREFILTER_HZ | prefilter pole, loaded by the sampling capacitor | 4599.11 Hz |
+| PREFILTER_LOSS | prefilter DC loss at the 128 kHz clock in range A | 0.009188 |
+| OTA1_GAIN_DB, OTA2_GAIN_DB | each amplifier's differential DC gain with its loads | 83.6053, 83.5425 dB |
+| OTA1_SETTLE_US, OTA2_SETTLE_US | each amplifier's transfer settling to 0.01 % | 0.260959, 0.349053 us |
+| OUTPUT_CM_V | output common mode (vcmo) | 0.599977 V |
+
+A chip simulation passes RANGE alone and gets the defaults of model/aalf_model_parameters.svh, the typical
+values, which `make model-parameters` generates from the tone bench's block simulations at tt and which
+names its run. The tone and model benches run the same block simulations at their own corner and compile
+a parameter file of the same form ahead of the model, which overrides every default. The block decks are
+benches/prefilter.sp (the prefilter's .ac with one unit of Cin a side, and its DC loss into the extracted
+first-integrator array switched at 128 kHz), benches/ota_gain.sp (each amplifier's gain at its own pins
+with the stability bench's loads) and benches/settle.sp.
+
+`make model` runs the model's own 0.2 V step in both ranges with the defaults and reads it with the step
+fit. On commit 126978e it printed 250.1200 Hz and -0.08132 dB in range A, and 62.6136 Hz and -0.02850 dB in
+range B. The tests run the same step in Icarus and Verilator and compare the records, and put the model's
+integrator into a one-pole loop at Cs/Ch = 0.02 and 1 MHz, where the step fit reads 3152 Hz and not the
+3183 Hz of R = 1/(f C) (the essay "A resistor made of a clock", on the one-pole case).
+
 ## Benches
 
 Every transient bench starts from reset with clk low, through 1 kOhm source resistances and 5 ns edges,
@@ -232,9 +292,9 @@ the fitted response on the unit circle.
 
 | bench | figures |
 |---|---|
-| step_a, step_b | corner_hz, dc_gain_db, summing-node common modes at the end and 0.1 ms after release, the shortest p1 pulse of the record |
+| step_a, step_b | corner_hz, dc_gain_db, summing-node common modes at the end and 0.1 ms after release, the shortest p1 pulse of the record, and the largest change of the output over the 0.5 us that end 50 ns before each p1 falls |
 | ripple | rejection_db: 20 mV 1 kHz on VDD over 3 ms after 0.5 ms of settling, one run a mismatch sample, the filter's own settling tail fitted out with the ripple |
-| offset | output_mv: integrator 1's error charge per clock, referred to the output |
+| offset | output_mv: both integrators' error charge per clock, each referred to the output and summed per sample; integrator 2's share alone as int2_output_mv |
 | noise | input_uvrms: labelled estimate from OTA .noise, prefilter .noise and kT/C |
 | current | idd_ua: mean VDD current in range A |
 | stability | differential, common-mode and gain-boost loop phase margins of both OTAs, at the DC levels of the clocked CMFB |
@@ -244,31 +304,36 @@ the fitted response on the unit circle.
 | startup | settle_us of the bias from a 100 us ramp, restart from a held zero state with and without its start-up device, vcmo, vcmi and the outputs through reset |
 | settle | each OTA's transfer settling to 0.01 % |
 | phases | non-overlap, early lead, edges and p1 width through the divider and kit buffer |
+| tone | alias_rejection_db: the model in range A with a 127.95 kHz tone and an equal 50 Hz tone, one run each, with its parameters from block simulations at the corner, which it prints too (prefilter_hz from the .ac, ota1_gain_db and the others) |
+| model | corner_error_pct: the model's range A step against the bench's own range A transistor step with the extracted array, at the same corner |
 
 ## Run time
 
-T, one 400-clock range A transient of the whole filter on one thread, took 448 s (7.5 min) alone on the 8
-cores (step_a at tt with the extracted array, `signoff sim` of commit 04304e4, 2026-12-25, from the start
-of its deck to the end of its log; 249.61 Hz and -0.0890 dB). With three other step runs sharing the
-cores it took 565.6 s of user CPU time (commit e949f44). The step runs at gear, reltol 1e-3, xtrtol 7 and
-chgtol 1e-13. In an earlier run of the same deck it took 280,649 Newton iterations, against 469,981 for
-the same record at the default chgtol (design notes). xtrtol 12 on top saved a quarter of the time at tt
-but stopped with a too-small step at ss_cold, and trapezoidal integration moved the gain by 0.013 dB at
-tt and stopped at ff_hot. On a 64-clock record a profiling copy with ideal delays in place of the phase
-generator's two delay chains took 0.61 of the time, about 275 s alone if scaled, so T could reach 5 min
-only with a phase generator whose delays cost next to nothing, and every cheaper delay tried so far
-stopped the transient (design notes, Time points of the whole-filter transient).
+T, one 400-clock range A transient of the whole filter on one thread, took 316 s (5.3 min) alone on the 8
+cores: the model bench's own range A step at tt with the extracted array, `signoff sim signoff/aalf.toml
+model --corner tt` on commit fc3ac52 (2026-12-26, from the deck's start to the end of its record;
+249.61 Hz and -0.0890 dB). The same deck had taken 448 s alone on commit 04304e4 (2026-12-25), with the
+same figures, so the machine's speed moves T by that much. The step runs at gear, reltol 1e-3, xtrtol 7
+and chgtol 1e-13. In an earlier run of the same deck it took 280,649 Newton iterations, against 469,981
+for the same record at the default chgtol (design notes). xtrtol 12 on top saved a quarter of the time at
+tt but stopped with a too-small step at ss_cold, and trapezoidal integration moved the gain by 0.013 dB
+at tt and stopped at ff_hot. On a 64-clock record a profiling copy with ideal delays in place of the
+phase generator's two delay chains took 0.61 of the time, so T could fall well below 5 min only with a
+phase generator whose delays cost next to nothing, and every cheaper delay tried so far stopped the
+transient (design notes, Time points of the whole-filter transient).
 
-The CI run of commit 04304e4 on a clean clone, with nothing else running, took 2407 s (40 min) on 8 cores
-from start to end, `signoff run signoff/aalf.toml` 2339 s of it (2026-12-26). Inside it each range A step
-took 569 to 625 s, each range B step 1216 to 1390 s at the default chgtol, each ripple sample 1124 to
-1175 s and each start-up run 390 to 426 s, and the 30 offset samples 2153 s together. The CI run of
-commit e1a416c took 3525 s (59 min) with other runs beside it. Both T and the CI time are over the plan's
-5 and 30 minutes, and stand on signoff/pending as run_time. `make sim` takes about T.
+The CI run of commit 126978e on a clean clone, with nothing else running, took 1662 s (27.7 min) on 8
+cores from start to end, `signoff run signoff/aalf.toml` 1597 s of it, its planted faults 217 s
+(2026-12-26). Inside it each range A step took 298 to 330 s, each range B step 647 to 730 s, each
+ripple sample 587 to 623 s, each start-up run 224 to 237 s, each model bench 349 to 421 s (its own range A
+step with the block simulations and the model) and each tone bench 58 to 122 s, and the 30 offset samples
+1085 s together. The CI run of commit 04304e4 had taken 2407 s on the same script. The CI time is within
+the plan's 30 minutes and T is over its 5, so T stands on signoff/pending as run_time. `make sim RANGE=A`
+runs the same deck as T.
 
 ## Documents
 
-doc/design_review.rst holds the reviews of the plan, of the first landing and of the phase generator and
-reset proposals, and doc/design_notes.rst every design failure met, with its cause and fix, and the tool
+doc/design_review.rst holds the reviews of the plan, of the first landing, of the phase generator and
+reset proposals and of the drawn array, and doc/design_notes.rst every design failure met, with its cause and fix, and the tool
 facts learned. crossings/results.md and mc/results_a.md, mc/results_b.md are the generated results of
 `make crossings` and `make mc`, failures included, each naming the commit its runs were made on.
