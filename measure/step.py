@@ -5,7 +5,7 @@ import numpy as np
 
 from measure import MeasurementError, report
 from measure.stepfit import MINIMUM_SAMPLES, fit_step
-from measure.waveform import falling_edges, pulse_widths, read_columns, require, value_at
+from measure.waveform import clock_period, falling_edges, pulse_widths, read_columns, require, value_at
 
 SAMPLE_LEAD = 50e-9
 HOLD_WINDOW = 0.5e-6
@@ -29,12 +29,7 @@ def fit_record(time, vout, phase, amplitude, step_time, offset, path):
         raise MeasurementError(
             f"truncated record: {len(edges)} p1 falling edges after the step, at least {MINIMUM_SAMPLES} needed")
 
-    spacing = np.diff(edges)
-    period = float(np.median(spacing))
-    # a missing or extra clock pulse would shift every later sample of the model
-    if np.max(np.abs(spacing - period)) > 0.01 * period:
-        raise MeasurementError(f"p1 edges are not evenly spaced: {spacing.min():.6g} s to {spacing.max():.6g} s")
-
+    period = clock_period(edges)
     samples = value_at(time, vout, edges - SAMPLE_LEAD)
     return fit_step(samples, (edges[0] - step_time) / period, amplitude, 1.0 / period, offset=offset)
 

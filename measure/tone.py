@@ -3,13 +3,8 @@ import math
 import numpy as np
 
 from measure import MeasurementError
-from measure.waveform import falling_edges, read_columns, require, value_at
-
-SAMPLE_LEAD = 50e-9
-
-
-def read_record(path):
-    return require(read_columns(path), ["time", "vout", "p1"], path)
+from measure.step import SAMPLE_LEAD, read_record
+from measure.waveform import clock_period, falling_edges, value_at
 
 
 def samples(time, vout, phase):
@@ -23,11 +18,7 @@ def samples(time, vout, phase):
     if len(edges) < 3:
         raise MeasurementError(f"only {len(edges)} p1 falling edges in the record")
 
-    spacing = np.diff(edges)
-    period = float(np.median(spacing))
-    # a missing or extra clock pulse would shift every later sample
-    if np.max(np.abs(spacing - period)) > 0.01 * period:
-        raise MeasurementError(f"p1 edges are not evenly spaced: {spacing.min():.6g} s to {spacing.max():.6g} s")
+    period = clock_period(edges)
     instants = edges - SAMPLE_LEAD
     return instants, value_at(time, vout, instants), period
 

@@ -110,3 +110,15 @@ def value_at(time, value, instants):
             f"instants from {instants.min():.6g} s to {instants.max():.6g} s lie outside "
             f"the record from {time[0]:.6g} s to {time[-1]:.6g} s")
     return np.interp(instants, time, value)
+
+
+def clock_period(edges):
+    """The median spacing of clock edges, which must all lie within 1 % of it.
+
+    A missing or extra clock pulse would shift every later sample taken at these edges.
+    """
+    spacing = np.diff(np.asarray(edges, dtype=float))
+    period = float(np.median(spacing))
+    if np.max(np.abs(spacing - period)) > 0.01 * period:
+        raise MeasurementError(f"p1 edges are not evenly spaced: {spacing.min():.6g} s to {spacing.max():.6g} s")
+    return period
