@@ -608,6 +608,30 @@ Reset fought the references
    read vcmo 0.012 mV and vcmi 0.030 mV from vdd/2 and vdd/4 through reset, and the outputs 0.97 mV from
    vcmo (signoff sim, schematic, 2026-12-25).
 
+Divider bench and reset test
+   rtl/aalf_divider_tb.sv judges every clkf pulse exactly against a reference schedule of its own. The
+   release edge is the first clk rising edge that finds rst_n high after it was low. The divider starts
+   two edges later on a terminal edge that passes no pulse, and each terminal edge places the next one 1
+   edge later in range A or 4 in range B, with the range that range_sel had two edges before. So the
+   first whole pulse after a reset comes on the fourth rising edge from rst_n's rise in range A and on the
+   seventh in range B. Inputs move only on a grid offset half a slot from clk period / 250, at least
+   15.625 ns from any clk edge, and a closer change counts as a failure. The bench judged 82540 clk
+   pulses and 33650 clkf pulses with no failure (`signoff sim signoff/aalf.toml divider`, 2 s,
+   2026-12-26). The reset test runs one divider in each range from time zero with clk low and rst_n low,
+   then four resets with assertion and release in each pair of clk phases, and samples clkf at every
+   change and on a 31.25 ns grid, 33518 samples with no unknown.
+
+   Mutations of the design in scratch copies, not committed, were each caught: the kit clock gate
+   replaced by an AND gate (shortened and extra pulses), one range or release synchroniser stage
+   removed, the range polarity swapped, a count of three, the gate clocked on the inverted clk, and the
+   gate enable without rst_n (unknowns in both tests). The planted fault, the range taken at every
+   count, gave 1979 failures (193 missing, 1786 extra).
+
+   Two faults of the bench itself were met. vvp 13 crashed with a segmentation fault in ``$random`` on a
+   seed held in an automatic task. Fix: the seed is a module variable. A stimulus task waiting on
+   ``@(posedge clk)`` sometimes ran before the reference's edge block and read the previous edge's
+   time. Fix: the reference triggers an event at the end of its edge block, and stimulus waits on it.
+
 Measurement
 -----------
 
@@ -1058,6 +1082,8 @@ Tool facts
   it on the same command line in both, which is how a bench's parameter file overrides the defaults.
 * /usr/bin/iverilog is Icarus 12, which rejects ``break``. Icarus 13 is /usr/local/bin/iverilog, first on
   the PATH.
+* With Icarus 12 the kit's sg13g2_lgcp_1 model prints 'Timing checks are not supported' and its output
+  stays unknown for the whole run, so the divider benches fail there. They pass with Icarus 13.
 * A command bench gets no kit standard cells in $SIGNOFF_NETLIST and no .spiceinit in its folder. Inside
   ``signoff sim`` its environment had PDK=ihp-sg13g2 and SPICE_USERINIT_DIR set to signoff's own folder.
   measure/deck.py sets both itself, copies the kit's .spiceinit into the run folder, and includes the
