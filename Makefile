@@ -13,7 +13,7 @@ corner_name_tt := tt
 corner_name_ss := ss_cold
 corner_name_ff := ff_hot
 
-.PHONY: all help check-variables setup rtl sim test signoff mc crossings layout layout-gds layout-image kit-rules model model-parameters clean
+.PHONY: all help check-variables setup rtl sim test signoff mc crossings layout layout-gds layout-image kit-rules model model-parameters divider flow flow-image area clean
 
 all: rtl test
 
@@ -45,6 +45,10 @@ help:
 	@echo "  make kit-rules the project's own check of LU.b and the wide-line spacings on the drawn array"
 	@echo "  make model     builds the SystemVerilog model, fits its step in both ranges, prints corner_hz and dc_gain_db"
 	@echo "  make model-parameters   regenerates the model's default parameters from block simulations at tt"
+	@echo "  make divider   the divider's self-checking bench and Icarus reset test (about 2 s)"
+	@echo "  make flow      the divider through the stock OpenROAD flow, prints violations, slack and area (about 45 s)"
+	@echo "  make flow-image     redraws doc/aalf_divider_layout.png from the routed divider"
+	@echo "  make area      area estimates of the analog blocks from their devices"
 	@echo "variables of make sim:"
 	@echo "  RANGE=A|B      filter range (default A)"
 	@echo "  CORNER=tt|ss|ff   tt is 1.2 V and 25 C; ss runs ss_cold (1.08 V, -20 C, worst-case rhigh and cap_cmim);"
@@ -164,6 +168,19 @@ model: setup
 # regenerates model/aalf_model_parameters.svh from the tone bench's block simulations at tt
 model-parameters: setup rtl layout-gds
 	$(PYTHON) tools/model_parameters.py
+
+# the divider's Icarus benches and its stock OpenROAD flow, in build/divider and build/flow
+divider:
+	sh benches/divider.sh
+
+flow:
+	sh flow/run.sh
+
+flow-image: flow
+	$(PYTHON) flow/image.py build/flow/results/ihp-sg13g2/aalf_divider/base/6_final.gds doc/aalf_divider_layout.png
+
+area:
+	$(PYTHON) tools/area_estimate.py aalf_prefilter aalf_ota aalf_cmfb aalf_int1_array aalf_int2_array aalf_phases aalf_bias
 
 clean:
 	rm -rf build

@@ -632,6 +632,27 @@ Divider bench and reset test
    ``@(posedge clk)`` sometimes ran before the reference's edge block and read the previous edge's
    time. Fix: the reference triggers an event at the end of its edge block, and stimulus waits on it.
 
+Divider through the stock flow
+   flow/run.sh takes the divider through the kit's stock OpenROAD flow (ihp-sg13g2, the kit's Liberty of
+   revision 0.1.4 in place of the platform's older copy, CORNERS = slow fast, HOLD_SLACK_MARGIN 0.1).
+   flow/slack.tcl then loads one corner's Liberty at a time with the flow's OpenRCX parasitics and a 5 %
+   derate. The run gave 0 routing violations and a worst slack of 0.264 ns at the slow corner and
+   0.111 ns at the fast one, both hold between synchroniser flip-flops, in 42 s (`signoff sim
+   signoff/aalf.toml flow`, commit 4a47706 with the flow files added, 2026-12-26). Setup slack is
+   7809 ns, since the clock is 128 kHz. The reset's removal check has 0.55 ns at the slow corner.
+   clkf is a -combinational generated clock on the gate's GCLK pin, and its only sink is the port.
+
+   The core is 53.76 by 56.7 um (112 sites by 15 rows) with the cells at about 22 %, because the stock
+   grid's TopMetal1 and TopMetal2 stripe pairs need 53.6 um each way. A 30 um core and one of 111 sites
+   stopped pdngen with PDN-0185. The ring takes 16.5 um outside the core, so the die is 87.36 by
+   92.4 um (8072 um2), and the 35 cells take 667.7 um2. The margins are rounded up to the track grid,
+   and at the bottom to a whole row, where the core's corner snaps to rows counted from the die's
+   origin (IFP-0028).
+
+   With the platform's own tracks, detailed routing took 19 iterations and 54 s and stayed at 2
+   violations until its last iteration. With tracks on the cells' grid (0.48 by 0.42 um) and a 0.3
+   layer adjustment it took about 4 s.
+
 Measurement
 -----------
 
@@ -1082,6 +1103,13 @@ Tool facts
   it on the same command line in both, which is how a bench's parameter file overrides the defaults.
 * /usr/bin/iverilog is Icarus 12, which rejects ``break``. Icarus 13 is /usr/local/bin/iverilog, first on
   the PATH.
+* The kit's sg13g2_lgcp_1 Liberty has no arc from GATE to GCLK, and the clock tree builder treats the gate
+  as a sink of its own, buffered apart from the flip-flops. The platform marks the cell don't-use, so the
+  resizer leaves it, and flow/area.tcl fails if it is replaced.
+* This version of the flow places fill after detailed routing, which never checks it. Decap cells carry
+  Metal1 into the row, so FILL_CELLS holds sg13g2_fill_1 and sg13g2_fill_2 alone.
+* OpenSTA's ``sta::worst_slack_cmd`` returns seconds.
+* The flow runs as root here and $FLOW_HOME is writable, so a run keeps WORK_HOME under build/.
 * With Icarus 12 the kit's sg13g2_lgcp_1 model prints 'Timing checks are not supported' and its output
   stays unknown for the whole run, so the divider benches fail there. They pass with Icarus 13.
 * A command bench gets no kit standard cells in $SIGNOFF_NETLIST and no .spiceinit in its folder. Inside

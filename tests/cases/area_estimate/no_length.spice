@@ -1,0 +1,3 @@
+.subckt odd a b vss
+xr a b vss rhigh w=0.5u
+.ends odd

@@ -1,0 +1,3 @@
+.subckt odd a b
+xd a b nokit_diode w=1u l=1u
+.ends odd
