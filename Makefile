@@ -13,7 +13,7 @@ corner_name_tt := tt
 corner_name_ss := ss_cold
 corner_name_ff := ff_hot
 
-.PHONY: all help check-variables setup rtl sim test signoff mc crossings layout layout-gds layout-image kit-rules model model-parameters divider flow flow-image area clean
+.PHONY: all help check-variables setup rtl sim test signoff mc crossings layout layout-gds layout-image kit-rules model model-parameters divider flow flow-image area plots clean
 
 all: rtl test
 
@@ -49,6 +49,7 @@ help:
 	@echo "  make flow      the divider through the stock OpenROAD flow, prints violations, slack and area (about 45 s)"
 	@echo "  make flow-image     redraws doc/aalf_divider_layout.png from the routed divider"
 	@echo "  make area      area estimates of the analog blocks from their devices"
+	@echo "  make plots     the datasheet's plots in doc/ from the sign-off run in RUN, named RUN_NAME (about 5 min)"
 	@echo "variables of make sim:"
 	@echo "  RANGE=A|B      filter range (default A)"
 	@echo "  CORNER=tt|ss|ff   tt is 1.2 V and 25 C; ss runs ss_cold (1.08 V, -20 C, worst-case rhigh and cap_cmim);"
@@ -178,6 +179,12 @@ flow:
 
 flow-image: flow
 	$(PYTHON) flow/image.py build/flow/results/ihp-sg13g2/aalf_divider/base/6_final.gds doc/aalf_divider_layout.png
+
+# the committed plots name the CI run they were drawn from, so RUN_NAME must say which run RUN holds
+RUN ?= build/signoff/aalf
+RUN_NAME ?= the sign-off run left in $(RUN)
+plots: setup layout-gds
+	$(PYTHON) tools/datasheet_plots.py --run $(RUN) --run-name "$(RUN_NAME)" --out doc
 
 area:
 	$(PYTHON) tools/area_estimate.py aalf_prefilter aalf_ota aalf_cmfb aalf_int1_array aalf_int2_array aalf_phases aalf_bias

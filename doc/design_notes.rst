@@ -638,7 +638,7 @@ Divider through the stock flow
    flow/slack.tcl then loads one corner's Liberty at a time with the flow's OpenRCX parasitics and a 5 %
    derate. The run gave 0 routing violations and a worst slack of 0.264 ns at the slow corner and
    0.111 ns at the fast one, both hold between synchroniser flip-flops, in 42 s (`signoff sim
-   signoff/aalf.toml flow`, commit 4a47706 with the flow files added, 2026-12-26). Setup slack is
+   signoff/aalf.toml flow`, on the files of commit ad37b96, 2026-12-26). Setup slack is
    7809 ns, since the clock is 128 kHz. The reset's removal check has 0.55 ns at the slow corner.
    clkf is a -combinational generated clock on the gate's GCLK pin, and its only sink is the port.
 
@@ -728,6 +728,16 @@ Output kicks at the phase edges unchecked
    read 0.116 uV, with the deepest kick, at the last p1 rise, taking the output from 205.5 to 163.3 mV. The record holds about one solver
    point in each window, because the step takes 0.5 us time steps there, so the figure is the change
    between the points that ngspice kept.
+
+Datasheet plots
+   The first step plot drew the whole differential output, and its kick of about 40 mV at every clock
+   filled a band that hid the curves. The step plot now shows the output at the ADC instants, 50 ns
+   before each p1 falls. In the step records the model's first p1 after the step falls at 23.44 us and the
+   transistors' at 46.90 us in range A, and in range B the model leads by one range B clock (31.25 us).
+   The step fit reads each record from its own p1 edges, so no figure moves, and at the plot's scale the
+   curves lie on one another. tools/datasheet_plots.py, drawing from the CI run of commit 32fa3b9 (2026-12-26),
+   made 276 model runs in Icarus, two at a time, in 297 s, most of them the 1 Hz tones and the 51 alias runs, and its alias response at
+   127.95 kHz equals the alias row of the run at every corner.
 
 First-integrator array layout
 -----------------------------
@@ -1110,6 +1120,13 @@ Tool facts
   Metal1 into the row, so FILL_CELLS holds sg13g2_fill_1 and sg13g2_fill_2 alone.
 * OpenSTA's ``sta::worst_slack_cmd`` returns seconds.
 * The flow runs as root here and $FLOW_HOME is writable, so a run keeps WORK_HOME under build/.
+* In KLayout, ``interacting`` on a LayoutToNetlist region (deep) with a flat one-polygon Region returned
+  nothing. A flat copy of the region's polygons works.
+* matplotlib writes RGBA PNGs. Converted to a 256-colour palette with Pillow, without dithering, the
+  datasheet plots are about three times smaller.
+* ``signoff run ... --only faults`` first runs every spec row on a clean copy, two runs at a time, before
+  it plants the faults, so it costs about as much as a whole run. The planted divider fault alone failed
+  divider_bench with 1979 in 2 s there, and that run was stopped before the clean copy finished.
 * With Icarus 12 the kit's sg13g2_lgcp_1 model prints 'Timing checks are not supported' and its output
   stays unknown for the whole run, so the divider benches fail there. They pass with Icarus 13.
 * A command bench gets no kit standard cells in $SIGNOFF_NETLIST and no .spiceinit in its folder. Inside

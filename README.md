@@ -6,6 +6,8 @@ ADC. Its corner is 250 Hz in diagnostic range A and 62.5 Hz in monitor range B, 
 (divided by one or by four) and by capacitor ratios alone. The supply is 1.08 to 1.32 V on sg13_lv
 devices, from -20 to 85 C.
 
+Users of the IP start from its datasheet, [doc/datasheet.md](doc/datasheet.md).
+
 ```
             +-----------+   +------------------+   +------------------+
  vinp/vinn  | prefilter |vf | integrator 1     |v1 | integrator 2     |  voutp/voutn
@@ -22,8 +24,8 @@ devices, from -20 to 85 C.
 
 ## Results
 
-Every figure below comes from the CI sign-off run (`signoff run signoff/aalf.toml` in .ci/run) of commit
-126978e on a clean clone with a copy of the shared documents beside it, 2026-12-26. The first-integrator
+The figures below, the divider's aside, come from the CI sign-off run (`signoff run signoff/aalf.toml` in
+.ci/run) of commit 126978e on a clean clone with a copy of the shared documents beside it, 2026-12-26. The first-integrator
 array is simulated from its extracted layout (capacitance only) in every bench that holds it, the other
 blocks from their schematics. The alias row comes from the SystemVerilog model, with its parameters from
 block simulations at the same corner, and the model row compares the model with the extracted
@@ -47,10 +49,20 @@ mc/results_a.md).
 | OTA1 / OTA2 differential phase margin | at least 60 deg | 81.4 / 84.7 | 83.3 / 85.6 | 78.8 / 83.3 | met |
 | CMFB1 / CMFB2 phase margin | at least 45 deg | 88.8 / 91.0 | 89.4 / 91.1 | 88.4 / 91.0 | met |
 | bias start-up from a 100 us ramp | at most 200 us | 84.4 | 86.8 | 83.0 | met |
-| divider bench, reset test, routing, slack | 0 errors, slack at least 0 | - | - | - | not measured: not built |
 
 In the model row the model read 250.12, 249.67 and 250.34 Hz against the transistors' 249.61, 249.22 and
 249.77 Hz, and a DC gain of -0.081, -0.120 and -0.050 dB against -0.089, -0.128 and -0.059 dB.
+
+The divider's rows have no corners. Its self-checking bench and reset test ran in Icarus (`signoff sim
+signoff/aalf.toml divider` on commit 4a47706), and its layout through the stock OpenROAD flow (`signoff
+sim signoff/aalf.toml flow` on the files of commit ad37b96), both on 2026-12-26.
+
+| row | limit | figure | status |
+|---|---|---|---|
+| divider bench: missing, extra, shortened or misplaced clkf pulses | 0 | 0 of 33650 | met |
+| divider reset test: unknown clkf samples from time zero | 0 | 0 of 33518 | met |
+| routing violations of the divider | 0 | 0 | met |
+| divider's worst slack at the slow / fast corner, 5 % derate | at least 0 ns | 0.264 / 0.111 | met |
 
 Rows of the project's own, from the same run:
 
@@ -144,7 +156,8 @@ vcmi ladder. No switch is placed across CA or CB, because its leakage would be i
 ## Use
 
 A fresh machine needs the IHP SG13G2 kit under PDK_ROOT, ngspice 45 with XSPICE, Icarus Verilog 13,
-Verilator 5, KLayout and `signoff`, which the machine image provides. Each of these commands installs the Python packages it needs
+Verilator 5, KLayout, OpenROAD and Yosys with OpenROAD-flow-scripts at FLOW_HOME, and `signoff`, which the
+machine image provides. Each of these commands installs the Python packages it needs
 and builds the divider first. `make help` lists the targets and variables.
 
 ```
@@ -160,6 +173,10 @@ make mc RANGE=A                       # fixed-seed mismatch sweeps, mc/results_a
 make mc RANGE=A BENCHES=offset        # reruns only the offset sweeps and keeps the others' logs
 make mc RANGE=A BENCHES=ripple:tt     # one corner of one sweep
 make layout                           # draws the first-integrator array, DRC, own rule script, LVS, extraction
+make divider                          # the divider's self-checking bench and Icarus reset test
+make flow                             # the divider through the stock OpenROAD flow: violations, slack, area
+make area                             # area estimates of the analog blocks from their devices
+make plots                            # the datasheet's plots again, from a sign-off run's folder
 ```
 
 CORNER names a whole corner of the specification, not only the transistors:
@@ -238,6 +255,12 @@ charge gain reads 0.25 % low, partly because its netlist adds about 1.7 fF betwe
 unit and about 1.1 fF between those of each input or feedback unit. Whole-filter benches simulate the
 extracted array.
 
+The divider goes through the kit's stock OpenROAD flow by flow/run.sh (`make flow`), with the slow and
+fast Liberty both repaired, and flow/slack.tcl reads each corner's slack alone with a 5 % derate on the
+flow's extracted parasitics. The stock power grid needs a core of 53.6 um each way, so the routed
+divider is an 87.36 by 92.4 um die with 35 cells of 667.7 um2 in it. doc/aalf_divider_layout.png shows it
+(`make flow-image`).
+
 ## Model
 
 model/aalf_model.sv is the filter's real-valued model for chip simulations. It runs in Icarus 13
@@ -306,6 +329,8 @@ the fitted response on the unit circle.
 | phases | non-overlap, early lead, edges and p1 width through the divider and kit buffer |
 | tone | alias_rejection_db: the model in range A with a 127.95 kHz tone and an equal 50 Hz tone, one run each, with its parameters from block simulations at the corner, which it prints too (prefilter_hz from the .ac, ota1_gain_db and the others) |
 | model | corner_error_pct: the model's range A step against the bench's own range A transistor step with the extracted array, at the same corner |
+| divider | failures: the divider's clkf pulses against the bench's own reference in Icarus, and reset_unknowns from its reset test |
+| flow | route_violations, slack_slow_ns and slack_fast_ns of the divider through the stock OpenROAD flow, with its area |
 
 ## Run time
 
@@ -333,6 +358,8 @@ runs the same deck as T.
 
 ## Documents
 
+doc/datasheet.md is the IP's datasheet: its ports, operating conditions, every figure at each corner with
+its source and run, output timing, curves, area and the model's use.
 doc/design_review.rst holds the reviews of the plan, of the first landing, of the phase generator and
 reset proposals and of the drawn array, and doc/design_notes.rst every design failure met, with its cause and fix, and the tool
 facts learned. crossings/results.md and mc/results_a.md, mc/results_b.md are the generated results of
