@@ -57,8 +57,9 @@ covers it now, or says that it is not built yet.
      - moderate
      - rst_n acts only through the gate's enable, cleared asynchronously and released synchronously.
        Benches start with clk low and rst_n low for at least one period.
-     - The phases bench through d_cosim. The divider's self-checking bench and Icarus reset test are
-       not built yet and are listed in signoff/pending.
+     - The phases bench through d_cosim. The divider bench (rows divider_bench and divider_reset)
+       judges every clkf pulse against its own reference with resets asserted and released in both
+       clk phases, and samples clkf for unknowns from time zero.
 
 A second reading of the plan against the specification found the case below. Its first fix, a second
 run of each sample without ripple, could not run (see the design notes) and was replaced.

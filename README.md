@@ -24,8 +24,9 @@ Users of the IP start from its datasheet, [doc/datasheet.md](doc/datasheet.md).
 
 ## Results
 
-The figures below, the divider's aside, come from the CI sign-off run (`signoff run signoff/aalf.toml` in
-.ci/run) of commit 126978e on a clean clone with a copy of the shared documents beside it, 2026-12-26. The first-integrator
+Every figure below comes from the CI sign-off run (`signoff run signoff/aalf.toml` in .ci/run) of commit
+f43bc5b on a clean clone with a copy of the shared documents beside it, 2026-12-26, whose analog figures
+equal those of the CI runs of commits 126978e and 32fa3b9. The first-integrator
 array is simulated from its extracted layout (capacitance only) in every bench that holds it, the other
 blocks from their schematics. The alias row comes from the SystemVerilog model, with its parameters from
 block simulations at the same corner, and the model row compares the model with the extracted
@@ -53,9 +54,9 @@ mc/results_a.md).
 In the model row the model read 250.12, 249.67 and 250.34 Hz against the transistors' 249.61, 249.22 and
 249.77 Hz, and a DC gain of -0.081, -0.120 and -0.050 dB against -0.089, -0.128 and -0.059 dB.
 
-The divider's rows have no corners. Its self-checking bench and reset test ran in Icarus (`signoff sim
-signoff/aalf.toml divider` on commit 4a47706), and its layout through the stock OpenROAD flow (`signoff
-sim signoff/aalf.toml flow` on the files of commit ad37b96), both on 2026-12-26.
+The divider's rows have no corners. Its self-checking bench and reset test ran in Icarus, and its layout
+through the stock OpenROAD flow, in the same run, with the same figures as in the `signoff sim` runs of
+commit 4a47706 (divider) and of the files of commit ad37b96 (flow).
 
 | row | limit | figure | status |
 |---|---|---|---|
@@ -95,9 +96,11 @@ holds the load of the sampling capacitor (design notes, What the step fit's pref
 
 The same runs applied the planted faults to copies: the phase generator with its p1 and p1e drivers
 swapped failed the early-lead row, a boost amplifier's reference on its input node failed the row on
-OTA1's gain, and the drawn array with Cinp's top plate left open failed the array's charge-gain row, as
-each must. The verdict of signoff/aalf.toml was SIGNOFF OPEN, with every failure on signoff/pending
-(the divider's five rows), and that of signoff/aalf_int1_array.toml was SIGNOFF PASS. signoff noted that
+OTA1's gain, the divider taking a range change at any count failed the divider bench (1979 failures),
+and the drawn array with Cinp's top plate left open failed the array's charge-gain row, as each must.
+The verdict of signoff/aalf.toml was SIGNOFF PASS, with all 50 rows met, and that of
+signoff/aalf_int1_array.toml was SIGNOFF PASS. signoff/pending holds a listed miss of make mc and the
+run time T, which the plan sets and no row holds. signoff noted that
 one operating point of the swing bench converged only by ngspice's transient fallback. That is one .op of
 its bisection at ss_cold, where the outputs then rest 0.4 mV below the clocked common mode (0.5371 against
 0.5375 V), against 0.05 mV at tt (design notes, OTA load benches at ss_cold on a transient operating
@@ -176,7 +179,7 @@ make layout                           # draws the first-integrator array, DRC, o
 make divider                          # the divider's self-checking bench and Icarus reset test
 make flow                             # the divider through the stock OpenROAD flow: violations, slack, area
 make area                             # area estimates of the analog blocks from their devices
-make plots                            # the datasheet's plots again, from a sign-off run's folder
+make plots RUN=build/signoff/aalf RUN_NAME="..."   # the datasheet's plots again, from a sign-off run's folder
 ```
 
 CORNER names a whole corner of the specification, not only the transistors:
@@ -347,9 +350,11 @@ phase generator's two delay chains took 0.61 of the time, so T could fall well b
 phase generator whose delays cost next to nothing, and every cheaper delay tried so far stopped the
 transient (design notes, Time points of the whole-filter transient).
 
-The CI run of commit 126978e on a clean clone, with nothing else running, took 1662 s (27.7 min) on 8
-cores from start to end, `signoff run signoff/aalf.toml` 1597 s of it, its planted faults 217 s
-(2026-12-26). Inside it each range A step took 298 to 330 s, each range B step 647 to 730 s, each
+The CI run of commit f43bc5b on a clean clone, with nothing else running, took 1742 s (29.0 min) on 8
+cores from start to end, `signoff run signoff/aalf.toml` 1656 s of it, its rows 1432 s and its planted
+faults 222 s (2026-12-26). The divider bench took 1.4 s and the flow 48 s of it. The CI run of commit
+126978e had taken 1662 s (27.7 min), `signoff run signoff/aalf.toml` 1597 s of it, its planted faults
+217 s. Inside that run each range A step took 298 to 330 s, each range B step 647 to 730 s, each
 ripple sample 587 to 623 s, each start-up run 224 to 237 s, each model bench 349 to 421 s (its own range A
 step with the block simulations and the model) and each tone bench 58 to 122 s, and the 30 offset samples
 1085 s together. The CI run of commit 04304e4 had taken 2407 s on the same script. The CI time is within

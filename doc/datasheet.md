@@ -127,10 +127,10 @@ with its parameters from block simulations at the same corner.
 | OTA1 DC gain | with its loads, as the model takes it | schematic | C | at least 66 | 83.6 | 85.7 | 80.6 | dB |
 | prefilter pole | .ac, loaded by the sampling capacitor | schematic | C | | 4599 | 3024 | 7815 | Hz |
 | first-integrator array charge gain | Cin and Cfb against CA, over 2/115 | extracted array | A | 0.99 to 1.01 | 0.9975 | 0.9977 | 0.9972 | |
-| divider bench failures | 33650 clkf pulses judged | logic, Icarus | D | 0 | 0 | | | |
-| divider unknown outputs from time zero through reset | 33518 samples | logic, Icarus | D | 0 | 0 | | | |
-| divider routing violations | after detailed routing | routed divider | F | 0 | 0 | | | |
-| divider worst slack, 5 % derate | slow / fast Liberty, one loaded at a time | routed divider | F | at least 0 | 0.264 / 0.111 | | | ns |
+| divider bench failures | 33650 clkf pulses judged | logic, Icarus | C | 0 | 0 | | | |
+| divider unknown outputs from time zero through reset | 33518 samples | logic, Icarus | C | 0 | 0 | | | |
+| divider routing violations | after detailed routing | routed divider | C | 0 | 0 | | | |
+| divider worst slack, 5 % derate | slow / fast Liberty, one loaded at a time | routed divider | C | at least 0 | 0.264 / 0.111 | | | ns |
 
 A limit in the table is the specification's where the specification sets one, and the project's own
 otherwise. Ripple rejection also meets the specification's stretch row of 60 dB.
@@ -167,7 +167,7 @@ frequency against its 50 Hz gain, in range A. At 127.95 kHz it equals the alias 
 
 Each plot is drawn by tools/datasheet_plots.py from the run that its caption names. `make plots RUN=folder
 RUN_NAME="..."` draws them again from the folder that a sign-off run leaves. The committed plots come
-from run C, and the model runs behind the range B steps, the magnitude response and the alias response
+from run P, and the model runs behind the range B steps, the magnitude response and the alias response
 were made by the script with that run's parameters at each corner.
 
 ## Area
@@ -215,13 +215,13 @@ only at the terminal count, so clkf never carries a shortened pulse.
 
 | figure | value | run |
 |---|---|---|
-| self-checking bench: missing, extra, shortened or misplaced clkf pulses | 0 of 33650, over 82540 clk pulses | D |
-| reset test: unknown clkf samples from time zero | 0 of 33518 | D |
-| routing violations | 0 | F |
-| worst slack at the slow / fast corner, 5 % derate (hold) | 0.264 / 0.111 ns | F |
-| worst setup slack | 7809 ns | F |
-| cells | 35, 667.7 um2 | F |
-| core, die | 53.76 by 56.7 um, 87.36 by 92.4 um | F |
+| self-checking bench: missing, extra, shortened or misplaced clkf pulses | 0 of 33650, over 82540 clk pulses | C |
+| reset test: unknown clkf samples from time zero | 0 of 33518 | C |
+| routing violations | 0 | C |
+| worst slack at the slow / fast corner, 5 % derate (hold) | 0.264 / 0.111 ns | C |
+| worst setup slack | 7809 ns | C |
+| cells | 35, 667.7 um2 | C |
+| core, die | 53.76 by 56.7 um, 87.36 by 92.4 um | C |
 
 The self-checking bench (rtl/aalf_divider_tb.sv) compares clkf with a reference of its own over range
 changes at every count and at 250 points of the clk period in both directions, resets asserted and
@@ -267,7 +267,6 @@ aalf_model_parameters.svh in their run folders).
 
 | run | what was run |
 |---|---|
-| C | the CI sign-off run (`signoff run signoff/aalf.toml`, .ci/run) of commit 32fa3b9 on a clean clone, 2026-12-26, with the same figures as that of commit 126978e |
-| A | `signoff run signoff/aalf_int1_array.toml` on 2026-12-25 (SIGNOFF PASS), with the same figures in the CI run of 2e40df2 |
-| D | `signoff sim signoff/aalf.toml divider` on commit 4a47706, 2026-12-26 |
-| F | `signoff sim signoff/aalf.toml flow` on the files of commit ad37b96, 2026-12-26 |
+| C | the CI sign-off run (`signoff run signoff/aalf.toml`, .ci/run) of commit f43bc5b on a clean clone, 2026-12-26 (SIGNOFF PASS), whose analog figures equal those of the CI runs of commits 126978e and 32fa3b9 |
+| A | `signoff run signoff/aalf_int1_array.toml` on 2026-12-25 (SIGNOFF PASS), with the same figures in the CI run of 2e40df2 and in run C |
+| P | the CI sign-off run of commit 32fa3b9 on a clean clone, 2026-12-26, from which the plots were drawn |
