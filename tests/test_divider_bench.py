@@ -3,6 +3,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parents[1]
 FILES = ["rtl/aalf_divider.sv", "rtl/aalf_divider_tb.sv", "rtl/aalf_divider_reset_tb.sv", "benches/divider.sh",
          "tests/faults/divider_range_before_terminal.patch"]
@@ -97,30 +99,16 @@ def test_missing_iverilog_gives_no_figure(tmp_path):
     assert "iverilog not found" in completed.stderr
 
 
-def test_garbled_figure_gives_no_figure(tmp_path):
+@pytest.mark.parametrize("output, message", [
+    ("echo 'failures = none'\necho 'reset_unknowns = 0'\n", "0 lines of failures = N"),
+    ("echo 'failures = 0'\necho 'failures = 3'\n", "2 lines of failures = N"),
+    ("echo 'failures = 0'\nkill -SEGV $$\n", "stopped"),
+])
+def test_bad_simulation_output_gives_no_figure(tmp_path, output, message):
     tools = tmp_path / "bin"
     tools.mkdir()
-    fake_tool(tools, "vvp", "echo 'failures = none'\necho 'reset_unknowns = 0'\n")
+    fake_tool(tools, "vvp", output)
     completed = run_bench(ROOT, tmp_path / "run", path=f"{tools}:{os.environ['PATH']}")
     assert completed.returncode != 0
     assert completed.stdout == ""
-    assert "0 lines of failures = N" in completed.stderr
-
-
-def test_repeated_figure_gives_no_figure(tmp_path):
-    tools = tmp_path / "bin"
-    tools.mkdir()
-    fake_tool(tools, "vvp", "echo 'failures = 0'\necho 'failures = 3'\n")
-    completed = run_bench(ROOT, tmp_path / "run", path=f"{tools}:{os.environ['PATH']}")
-    assert completed.returncode != 0
-    assert completed.stdout == ""
-
-
-def test_crashed_simulation_gives_no_figure(tmp_path):
-    tools = tmp_path / "bin"
-    tools.mkdir()
-    fake_tool(tools, "vvp", "echo 'failures = 0'\nkill -SEGV $$\n")
-    completed = run_bench(ROOT, tmp_path / "run", path=f"{tools}:{os.environ['PATH']}")
-    assert completed.returncode != 0
-    assert completed.stdout == ""
-    assert "stopped" in completed.stderr
+    assert message in completed.stderr
