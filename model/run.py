@@ -71,6 +71,18 @@ class Sine:
 
 # parameters
 
+def number(name, value):
+    if isinstance(value, bool):
+        raise ModelError(f"{name} = {value!r} is not a number")
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise ModelError(f"{name} = {value!r} is not a number") from None
+    if not math.isfinite(value):
+        raise ModelError(f"{name} = {value} is not finite")
+    return value
+
+
 def check_parameters(parameters, source="parameters"):
     if not isinstance(parameters, dict):
         raise ModelError(f"{source} must be a dict with the keys {', '.join(MACROS)}")
@@ -81,18 +93,7 @@ def check_parameters(parameters, source="parameters"):
     if unknown:
         raise ModelError(f"{source}: unknown {', '.join(map(str, unknown))}")
 
-    values = {}
-    for key in MACROS:
-        value = parameters[key]
-        if isinstance(value, bool):
-            raise ModelError(f"{source}: {key} = {value!r} is not a number")
-        try:
-            value = float(value)
-        except (TypeError, ValueError):
-            raise ModelError(f"{source}: {key} = {value!r} is not a number") from None
-        if not math.isfinite(value):
-            raise ModelError(f"{source}: {key} = {value} is not finite")
-        values[key] = value
+    values = {key: number(f"{source}: {key}", parameters[key]) for key in MACROS}
 
     if values["prefilter_hz"] <= 0.0:
         raise ModelError(f"{source}: prefilter_hz = {values['prefilter_hz']} must be positive")
@@ -205,15 +206,7 @@ def tail(result, count=12):
 
 
 def number_text(name, value):
-    if isinstance(value, bool):
-        raise ModelError(f"{name} = {value!r} is not a number")
-    try:
-        value = float(value)
-    except (TypeError, ValueError):
-        raise ModelError(f"{name} = {value!r} is not a number") from None
-    if not math.isfinite(value):
-        raise ModelError(f"{name} = {value} is not finite")
-    return repr(value)
+    return repr(number(name, value))
 
 
 def simulate(folder, range_b, stimulus, stop, parameters=None, simulator="icarus", record=None):
@@ -224,7 +217,7 @@ def simulate(folder, range_b, stimulus, stop, parameters=None, simulator="icarus
     if simulator not in SIMULATORS:
         raise ModelError(f"unknown simulator {simulator}: use one of {', '.join(SIMULATORS)}")
     numbers = {name: number_text(name, value) for name, value in stimulus.arguments().items()}
-    stop = float(number_text("stop", stop))
+    stop = number("stop", stop)
     if stop <= 0.0:
         raise ModelError(f"stop time {stop} s must be positive")
 

@@ -96,7 +96,7 @@ def device_area(model, parameters, source):
     raise EstimateError(f"{source}: no footprint for {model}")
 
 
-def estimate(name, subcircuits, stack=()):
+def footprint(name, subcircuits, stack=()):
     if name in stack:
         raise EstimateError(f"{name} instantiates itself")
     if name not in subcircuits:
@@ -106,10 +106,14 @@ def estimate(name, subcircuits, stack=()):
         model, parameters = instance(words, source)
         count = int(number(parameters.get("m", "1"), source))
         if model in subcircuits:
-            total += count * estimate(model, subcircuits, stack + (name,)) / WIRING_FACTOR
+            total += count * footprint(model, subcircuits, stack + (name,))
         else:
             total += count * device_area(model, parameters, source)
-    return total * WIRING_FACTOR
+    return total
+
+
+def estimate(name, subcircuits):
+    return footprint(name, subcircuits) * WIRING_FACTOR
 
 
 def main(arguments=None):
