@@ -116,11 +116,13 @@ let lossfraction = {$tranplot}.loss
 if polehz > 0 & aliasgain > 0 & reference > 0 & abs(lossfraction) < 1
   let prefilter_hz = polehz
   let prefilter_alias_db = 20*log10(aliasgain/reference)
+  let prefilter_attenuation_db = -prefilter_alias_db
   let first_order_alias_db = -10*log10(1 + (127.95k/polehz)^2)
   let first_order_error_db = prefilter_alias_db - first_order_alias_db
   let prefilter_loss_pct = 100*lossfraction
   echo "prefilter_hz = $&prefilter_hz"
   echo "prefilter_alias_db = $&prefilter_alias_db"
+  echo "prefilter_attenuation_db = $&prefilter_attenuation_db"
   echo "first_order_alias_db = $&first_order_alias_db"
   echo "first_order_error_db = $&first_order_error_db"
   echo "prefilter_loss_pct = $&prefilter_loss_pct"
