@@ -39,10 +39,11 @@ help:
 	@echo "  make mc        fixed-seed mismatch sweeps of RANGE, results in mc/ (hours on 8 cores);"
 	@echo "                 BENCHES=\"offset ripple\" reruns only those sweeps and keeps the others"
 	@echo "  make crossings each block's shortest bench at the crossings, results in crossings/"
-	@echo "  make layout    draws the first-integrator array, runs the kit's DRC, LVS and extraction,"
-	@echo "                 prints its area and wiring capacitance (about 15 s)"
-	@echo "  make layout-image   redraws doc/aalf_int1_array.png from the drawn array"
-	@echo "  make kit-rules the project's own check of LU.b and the wide-line spacings on the drawn array"
+	@echo "  make layout    draws the first-integrator array and the amplifier, runs the kit's DRC, the project's"
+	@echo "                 own rule script, LVS and extraction, prints each cell's area and wiring capacitance"
+	@echo "                 (about 1 min)"
+	@echo "  make layout-image   redraws doc/aalf_int1_array.png and doc/aalf_ota.png from the drawn cells"
+	@echo "  make kit-rules the project's own check of LU.b and the wide-line spacings on the drawn cells"
 	@echo "  make model     builds the SystemVerilog model, fits its step in both ranges, prints corner_hz and dc_gain_db"
 	@echo "  make model-parameters   regenerates the model's default parameters from block simulations at tt"
 	@echo "  make divider   the divider's self-checking bench and Icarus reset test (about 2 s)"
@@ -100,43 +101,48 @@ mc: check-variables setup rtl layout-gds
 crossings: setup rtl layout-gds
 	bash crossings/run.sh
 
-# first-integrator array: klayout script, the kit's drc on one thread, then lvs and extraction in signoff
+# drawn cells: klayout scripts, the kit's drc on one thread, then lvs and extraction in signoff
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
-ARRAY := aalf_int1_array
-ARRAY_CONFIG := signoff/$(ARRAY).toml
+DRAWN := aalf_int1_array aalf_ota
 KIT_DRC := $(KLAYOUT_PATH)/tech/drc/ihp-sg13g2.drc
 KIT_DRC_EXTRA := $(KLAYOUT_PATH)/tech/drc/rule_decks/sg13g2_maximal.drc
 
-layout-gds: build/gds/$(ARRAY).gds
+layout-gds: $(DRAWN:%=build/gds/%.gds) build/merged/aalf_ota.spice
 
-build/gds/$(ARRAY).gds: layout/$(ARRAY).py
+build/gds/%.gds: layout/%.py
 	@mkdir -p build/gds
-	klayout -zz -r layout/$(ARRAY).py
+	klayout -zz -r $<
+
+# the amplifier's netlist for simulation: one device per schematic instance, merged from the fingers
+# that the extraction gives, with merged set to "" since this netlist does not exist yet
+build/merged/aalf_ota.spice: build/gds/aalf_ota.gds cells/aalf_ota.spice tools/merge_fingers.py
+	signoff extract -D merged= --out build/signoff/aalf_ota.extract signoff/aalf_ota.toml aalf_ota
+	$(PYTHON) tools/merge_fingers.py --schematic cells/aalf_ota.spice --cell aalf_ota build/extracted/aalf_ota.spice $@
 
 layout: setup layout-gds
-	@mkdir -p build/drc
-	@rm -f build/drc/*
-	@start=$$(date +%s); \
-	for deck in $(KIT_DRC) $(KIT_DRC_EXTRA); do \
-	  name=$$(basename $$deck .drc); \
-	  klayout -b -r $$deck -rd input=$(CURDIR)/build/gds/$(ARRAY).gds -rd report=$(CURDIR)/build/drc/$$name.lyrdb \
-	    -rd topcell=$(ARRAY) -rd top_cell=$(ARRAY) -rd run_mode=flat -rd threads=1 -rd thr=1 -rd no_recommended=false \
-	    -rd log=$(CURDIR)/build/drc/$$name.log >/dev/null || { echo "drc: $$name did not run" >&2; exit 1; }; \
-	done; \
-	count=$$($(PYTHON) -c "$$COUNT_VIOLATIONS" build/drc/*.lyrdb) || exit 1; \
-	echo "drc: $$count violations in $$(( $$(date +%s) - start )) s, reports in build/drc"; \
-	[ "$$count" = 0 ]
-	$(PYTHON) tools/kit_rules.py build/gds/$(ARRAY).gds $(ARRAY)
-	signoff run $(ARRAY_CONFIG) --only lvs,pex
-	@$(PYTHON) -c "$$PRINT_FIGURES" build/signoff/$(ARRAY)/report.json $(ARRAY)
+	@for cell in $(DRAWN); do \
+	  mkdir -p build/drc/$$cell; rm -f build/drc/$$cell/*; start=$$(date +%s); \
+	  for deck in $(KIT_DRC) $(KIT_DRC_EXTRA); do \
+	    name=$$(basename $$deck .drc); \
+	    klayout -b -r $$deck -rd input=$(CURDIR)/build/gds/$$cell.gds -rd report=$(CURDIR)/build/drc/$$cell/$$name.lyrdb \
+	      -rd topcell=$$cell -rd top_cell=$$cell -rd run_mode=flat -rd threads=1 -rd thr=1 -rd no_recommended=false \
+	      -rd log=$(CURDIR)/build/drc/$$cell/$$name.log >/dev/null || { echo "drc: $$name did not run on $$cell" >&2; exit 1; }; \
+	  done; \
+	  count=$$($(PYTHON) -c "$$COUNT_VIOLATIONS" build/drc/$$cell/*.lyrdb) || exit 1; \
+	  echo "drc: $$cell, $$count violations in $$(( $$(date +%s) - start )) s, reports in build/drc/$$cell"; \
+	  [ "$$count" = 0 ] || exit 1; \
+	  $(PYTHON) tools/kit_rules.py build/gds/$$cell.gds $$cell || exit 1; \
+	  signoff run signoff/$$cell.toml --only lvs,pex || exit 1; \
+	  $(PYTHON) -c "$$PRINT_FIGURES" build/signoff/$$cell/report.json $$cell || exit 1; \
+	done
 
 # LU.b and the wide-line spacing rules, measured by the project's own script
 kit-rules: setup layout-gds
-	$(PYTHON) tools/kit_rules.py build/gds/$(ARRAY).gds $(ARRAY)
+	@for cell in $(DRAWN); do $(PYTHON) tools/kit_rules.py build/gds/$$cell.gds $$cell || exit 1; done
 
 layout-image: layout-gds
-	klayout -zz -r layout/$(ARRAY)_image.py
+	@for cell in $(DRAWN); do klayout -zz -rd cell=$$cell -r layout/image.py || exit 1; done
 
 define COUNT_VIOLATIONS
 import sys, xml.etree.ElementTree as tree
@@ -157,8 +163,8 @@ define PRINT_FIGURES
 import json, sys
 figures = json.load(open(sys.argv[1]))["figures"]
 cell = sys.argv[2]
-print(f"area: {figures[cell + '.area_um2']:.0f} um2")
-print(f"wiring capacitance: {figures[cell + '.wiring_fF']:.0f} fF")
+print(f"{cell} area: {figures[cell + '.area_um2']:.0f} um2")
+print(f"{cell} wiring capacitance: {figures[cell + '.wiring_fF']:.0f} fF")
 endef
 export PRINT_FIGURES
 

@@ -2,6 +2,7 @@
 * the deck sets range_level, amp, ripple, trel and settle before including this
 
 .include $ROOT/cells/aalf_core.spice
+.include $ROOT/cells/aalf_ota_wrapper.spice
 .include $ROOT/rtl/aalf_divider.spice
 
 .param tclk=7.8125u tedge=5n rsource=1k

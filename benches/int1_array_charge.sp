@@ -1,11 +1,13 @@
 AALF charge per clock of the first-integrator array against its integrating capacitors
 * the summing nodes and v1 are held by bench sources, so the charge that the sources take is the
-* charge that the array moves: each clock Cin and Cfb move (Cin + Cfb) V with the input and v2 held
-* at V and -V differential, and a differential step of V on v1 moves CA V.
-* charge_gain is their ratio over the 2/115 that the unit counts give, 1 when every unit is wired.
+* charge that the array moves: each clock Cin and Cfb move Cin V + Cfb V2 with the input and v2 held
+* at V and -V2 differential, and a differential step of V on v1 moves CA V.
+* charge_gain is their ratio for the same voltage over the 2/115 that the unit counts give, 1 when
+* every unit is wired.
 
 .param tclk=7.8125u tedge=5n tgap=50n tearly=25n rsource=1k
-.param vcmo={vdd/2} vcmi={vdd/4} vdiff=0.2
+.param vcmo={vdd/2} vcmi={vdd/4} vdiff=0.2 vhold=0.1
+.csparam vdiff={vdiff} vhold={vhold}
 .param tstep={7*tclk+1u}
 
 vdd vdd 0 {vdd}
@@ -28,11 +30,13 @@ rp2 p2source p2 {rsource}
 rp2b p2bsource p2b {rsource}
 rp2e p2esource p2e {rsource}
 
-* input at +V and v2 at -V differential, about vcmo
+* input at +V and v2 at -V2 differential, about vcmo
+* V2 is half of V, so that a feedback unit wired to the input moves a different charge. With equal
+* voltages vfp and v2n are the same level, and such a slip would not show.
 vfpsource vfpin 0 {vcmo+vdiff/2}
 vfnsource vfnin 0 {vcmo-vdiff/2}
-v2psource v2pin 0 {vcmo-vdiff/2}
-v2nsource v2nin 0 {vcmo+vdiff/2}
+v2psource v2pin 0 {vcmo-vhold/2}
+v2nsource v2nin 0 {vcmo+vhold/2}
 rvfp vfpin vfp {rsource}
 rvfn vfnin vfn {rsource}
 rv2p v2pin v2p {rsource}
@@ -67,7 +71,8 @@ meas tran clock3 find charge at=23.4375u
 meas tran clock7 find charge at=54.6875u
 meas tran before find charge at=55.1875u
 meas tran after find charge at=57.6875u
-let charge_gain = -((clock7 - clock3)/4)/(after - before)*115/2
+let perclock = (clock7 - clock3)/4
+let charge_gain = -(perclock/((vdiff + vhold)/2))/((after - before)/vdiff)*115/2
 echo "charge_gain = $&charge_gain"
 .endc
 

@@ -2,6 +2,7 @@ AALF noise of both OTAs and of the prefilter for the noise estimate
 
 .include $ROOT/cells/aalf_bias.spice
 .include $ROOT/cells/aalf_ota.spice
+.include $ROOT/cells/aalf_ota_wrapper.spice
 .include $ROOT/cells/aalf_cmfb.spice
 .include $ROOT/cells/aalf_prefilter.spice
 
@@ -16,7 +17,7 @@ xbias vdd 0 vbp vbpc vbnc vbn vbcm vcmo vcmi aalf_bias
 * vnoise1 sits in series with one gate, so the noise referred to it is the OTA's differential input noise.
 * The inputs see no source impedance, because the gate current noise of the pair is referred to the
 * filter input through 1/(fs Cin), about 39 MOhm, and would read many times too high here.
-xota1 vdd 0 g1p s1n o1p o1n cm1 vbp vbpc vbnc vbn aalf_ota
+xota1 vdd 0 g1p s1n o1p o1n cm1 vbp vbpc vbnc vbn aalf_ota_wrapper
 vnoise1 g1p s1p dc 0 ac 1
 xca1p o1p s1n cap_cmim w=11.5u l=11.5u m=115
 xca1n o1n s1p cap_cmim w=11.5u l=11.5u m=115
@@ -35,7 +36,7 @@ lcm1 cm1 cmhold1 1e12
 bcmhold1 cmhold1 0 v = v(vbcm) + 0.5*(v(o1p) + v(o1n)) - v(vcmo)
 
 * OTA2 input noise with its integrator loads
-xota2 vdd 0 g2p s2n o2p o2n cm2 vbp vbpc vbnc vbn aalf_ota
+xota2 vdd 0 g2p s2n o2p o2n cm2 vbp vbpc vbnc vbn aalf_ota_wrapper
 vnoise2 g2p s2p dc 0 ac 1
 xcb2p o2p s2n cap_cmim w=11.5u l=11.5u m=58
 xcb2n o2n s2p cap_cmim w=11.5u l=11.5u m=58
@@ -57,7 +58,7 @@ bcmhold2 cmhold2 0 v = v(vbcm) + 0.5*(v(o2p) + v(o2n)) - v(vcmo)
 
 * OTA1 closed loop in its transfer phase
 * cin and cfb from the summing node to their shorted plates, c2 from v1 to integrator 2's summing node
-xota3 vdd 0 g3p s3n o3p o3n cm3 vbp vbpc vbnc vbn aalf_ota
+xota3 vdd 0 g3p s3n o3p o3n cm3 vbp vbpc vbnc vbn aalf_ota_wrapper
 vnoise3 g3p s3p dc 0 ac 1
 xca3p o3p s3n cap_cmim w=11.5u l=11.5u m=115
 xca3n o3n s3p cap_cmim w=11.5u l=11.5u m=115
@@ -77,7 +78,7 @@ bcmhold3 cmhold3 0 v = v(vbcm) + 0.5*(v(o3p) + v(o3n)) - v(vcmo)
 
 * OTA2 closed loop in its transfer phase
 * cb and cq in feedback, c2 from the summing node to v1
-xota4 vdd 0 g4p s4n o4p o4n cm4 vbp vbpc vbnc vbn aalf_ota
+xota4 vdd 0 g4p s4n o4p o4n cm4 vbp vbpc vbnc vbn aalf_ota_wrapper
 vnoise4 g4p s4p dc 0 ac 1
 xcb4p o4p s4n cap_cmim w=11.5u l=11.5u m=58
 xcb4n o4n s4p cap_cmim w=11.5u l=11.5u m=58
@@ -99,7 +100,7 @@ bcmhold4 cmhold4 0 v = v(vbcm) + 0.5*(v(o4p) + v(o4n)) - v(vcmo)
 
 * OTA2 closed loop in its hold phase, while cfb samples the output
 * cb alone in feedback, cfb on the output
-xota5 vdd 0 g5p s5n o5p o5n cm5 vbp vbpc vbnc vbn aalf_ota
+xota5 vdd 0 g5p s5n o5p o5n cm5 vbp vbpc vbnc vbn aalf_ota_wrapper
 vnoise5 g5p s5p dc 0 ac 1
 xcb5p o5p s5n cap_cmim w=11.5u l=11.5u m=58
 xcb5n o5n s5p cap_cmim w=11.5u l=11.5u m=58

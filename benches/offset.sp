@@ -3,6 +3,7 @@ AALF output offset from the error charge of both integrators
 * the same error charge every clock, and the closed loop would cancel that only with v2 = error / cfb.
 * Integrator 2's error charge is balanced by v1 instead (v1 = v2 - error / c2), and reaches the output
 * only through OTA1's finite gain, so it is read from w2 against v1 and referred to the output apart.
+.include $ROOT/cells/aalf_ota_wrapper.spice
 .include $ROOT/rtl/aalf_divider.spice
 
 .param tclk=7.8125u tedge=5n rsource=1k trel=17.578125u
@@ -32,12 +33,12 @@ xrstb rstb rst vdd 0 sg13g2_inv_2
 xbias vdd 0 vbp vbpc vbnc vbn vbcm vcmo vcmi aalf_bias
 xpre vinp vinn vfp vfn 0 aalf_prefilter
 xarr1 vfp vfn v2p v2n sum1p sum1n v1p v1n vcmi vcmo p1 p1b p1e p2 p2b p2e rst vdd 0 aalf_int1_array
-xota1 vdd 0 sum1n sum1p v1p v1n cmfb1 vbp vbpc vbnc vbn aalf_ota
+xota1 vdd 0 sum1n sum1p v1p v1n cmfb1 vbp vbpc vbnc vbn aalf_ota_wrapper
 xcm1 vdd 0 v1p v1n vcmo vbcm cmfb1 p1 p1b p2 p2b rst rstb aalf_cmfb
 
 * integrator 2 as the load on v1, its output left free
 xarr2 v1p v1n w2p w2n sum2p sum2n vcmi vcmo p1 p1b p1e p2 p2b p2e rst vdd 0 aalf_int2_array
-xota2 vdd 0 sum2n sum2p w2p w2n cmfb2 vbp vbpc vbnc vbn aalf_ota
+xota2 vdd 0 sum2n sum2p w2p w2n cmfb2 vbp vbpc vbnc vbn aalf_ota_wrapper
 xcm2 vdd 0 w2p w2n vcmo vbcm cmfb2 p1 p1b p2 p2b rst rstb aalf_cmfb
 
 * gear at reltol 1e-4 with 1e13 ohm shunts; xtrtol 7 and chgtol 1e-13 cut the iterations to a third

@@ -32,19 +32,19 @@
 .nodeset v(a1p)={start_a1p} v(a1n)={start_a1n} v(a2p)={start_a2p} v(a2n)={start_a2n} v(q2p)={start_q2p}
 .nodeset v(q2n)={start_q2n} v(vbp)={start_vbp} v(vbpc)={start_vbpc} v(vbnc)={start_vbnc}
 .nodeset v(vbn)={start_vbn} v(vbcm)={start_vbcm} v(vcmo)={start_vcmo} v(vcmi)={start_vcmi}
-.nodeset v(xota1.tail)={start_xota1_tail} v(xota1.foldp)={start_xota1_foldp}
-.nodeset v(xota1.foldn)={start_xota1_foldn} v(xota1.topp)={start_xota1_topp}
-.nodeset v(xota1.topn)={start_xota1_topn} v(xota1.casgatep)={start_xota1_casgatep}
+.nodeset v(xota1.xamp.tail)={start_xota1_tail} v(xota1.xamp.foldp)={start_xota1_foldp}
+.nodeset v(xota1.xamp.foldn)={start_xota1_foldn} v(xota1.xamp.topp)={start_xota1_topp}
+.nodeset v(xota1.xamp.topn)={start_xota1_topn} v(xota1.casgatep)={start_xota1_casgatep}
 .nodeset v(xota1.casgaten)={start_xota1_casgaten} v(xota1.boostp)={start_xota1_boostp}
-.nodeset v(xota1.boostn)={start_xota1_boostn} v(xota1.auxtailp)={start_xota1_auxtailp}
-.nodeset v(xota1.auxtailn)={start_xota1_auxtailn} v(xota1.auxmirp)={start_xota1_auxmirp}
-.nodeset v(xota1.auxmirn)={start_xota1_auxmirn} v(xota2.tail)={start_xota2_tail}
-.nodeset v(xota2.foldp)={start_xota2_foldp} v(xota2.foldn)={start_xota2_foldn}
-.nodeset v(xota2.topp)={start_xota2_topp} v(xota2.topn)={start_xota2_topn}
+.nodeset v(xota1.boostn)={start_xota1_boostn} v(xota1.xamp.auxtailp)={start_xota1_auxtailp}
+.nodeset v(xota1.xamp.auxtailn)={start_xota1_auxtailn} v(xota1.xamp.auxmirp)={start_xota1_auxmirp}
+.nodeset v(xota1.xamp.auxmirn)={start_xota1_auxmirn} v(xota2.xamp.tail)={start_xota2_tail}
+.nodeset v(xota2.xamp.foldp)={start_xota2_foldp} v(xota2.xamp.foldn)={start_xota2_foldn}
+.nodeset v(xota2.xamp.topp)={start_xota2_topp} v(xota2.xamp.topn)={start_xota2_topn}
 .nodeset v(xota2.casgatep)={start_xota2_casgatep} v(xota2.casgaten)={start_xota2_casgaten}
 .nodeset v(xota2.boostp)={start_xota2_boostp} v(xota2.boostn)={start_xota2_boostn}
-.nodeset v(xota2.auxtailp)={start_xota2_auxtailp} v(xota2.auxtailn)={start_xota2_auxtailn}
-.nodeset v(xota2.auxmirp)={start_xota2_auxmirp} v(xota2.auxmirn)={start_xota2_auxmirn}
+.nodeset v(xota2.xamp.auxtailp)={start_xota2_auxtailp} v(xota2.xamp.auxtailn)={start_xota2_auxtailn}
+.nodeset v(xota2.xamp.auxmirp)={start_xota2_auxmirp} v(xota2.xamp.auxmirn)={start_xota2_auxmirn}
 .nodeset v(xcmfb1.refop)={start_xcmfb1_refop} v(xcmfb1.refon)={start_xcmfb1_refon}
 .nodeset v(xcmfb1.refcp)={start_xcmfb1_refcp} v(xcmfb1.refcn)={start_xcmfb1_refcn}
 .nodeset v(xcmfb1.vreset)={start_xcmfb1_vreset} v(xcmfb1.divtop)={start_xcmfb1_divtop}
@@ -71,11 +71,11 @@
 
 * saved by the transient beside the nodes that the clocked CMFB needs
 .save v(s1p) v(s1n) v(s2p) v(s2n) v(a1p) v(a1n) v(a2p) v(a2n) v(q2p) v(q2n) v(vbp) v(vbpc) v(vbnc)
-.save v(vbn) v(vcmi) v(xota1.tail) v(xota1.foldp) v(xota1.foldn) v(xota1.topp) v(xota1.topn)
-.save v(xota1.casgatep) v(xota1.casgaten) v(xota1.boostp) v(xota1.boostn) v(xota1.auxtailp)
-.save v(xota1.auxtailn) v(xota1.auxmirp) v(xota1.auxmirn) v(xota2.tail) v(xota2.foldp) v(xota2.foldn)
-.save v(xota2.topp) v(xota2.topn) v(xota2.casgatep) v(xota2.casgaten) v(xota2.boostp) v(xota2.boostn)
-.save v(xota2.auxtailp) v(xota2.auxtailn) v(xota2.auxmirp) v(xota2.auxmirn) v(xcmfb1.refop)
+.save v(vbn) v(vcmi) v(xota1.xamp.tail) v(xota1.xamp.foldp) v(xota1.xamp.foldn) v(xota1.xamp.topp) v(xota1.xamp.topn)
+.save v(xota1.casgatep) v(xota1.casgaten) v(xota1.boostp) v(xota1.boostn) v(xota1.xamp.auxtailp)
+.save v(xota1.xamp.auxtailn) v(xota1.xamp.auxmirp) v(xota1.xamp.auxmirn) v(xota2.xamp.tail) v(xota2.xamp.foldp) v(xota2.xamp.foldn)
+.save v(xota2.xamp.topp) v(xota2.xamp.topn) v(xota2.casgatep) v(xota2.casgaten) v(xota2.boostp) v(xota2.boostn)
+.save v(xota2.xamp.auxtailp) v(xota2.xamp.auxtailn) v(xota2.xamp.auxmirp) v(xota2.xamp.auxmirn) v(xcmfb1.refop)
 .save v(xcmfb1.refon) v(xcmfb1.refcp) v(xcmfb1.refcn) v(xcmfb1.vreset) v(xcmfb1.divtop)
 .save v(xcmfb1.divbottom) v(xcmfb2.refop) v(xcmfb2.refon) v(xcmfb2.refcp) v(xcmfb2.refcn)
 .save v(xcmfb2.vreset) v(xcmfb2.divtop) v(xcmfb2.divbottom) v(xbias.degen) v(xbias.degen1)
@@ -98,7 +98,11 @@ foreach node s1p s1n s2p s2n o1p o1n o2p o2n cm1 cm2 a1p a1n a2p a2n q2p q2n vbp
   alterparam start_{$node} = $&level
 end
 foreach block xota1 xota2
-  foreach node tail foldp foldn topp topn casgatep casgaten boostp boostn auxtailp auxtailn auxmirp auxmirn
+  foreach node tail foldp foldn topp topn auxtailp auxtailn auxmirp auxmirn
+    let level = {$tranplot}.v({$block}.xamp.{$node})[last]
+    alterparam start_{$block}_{$node} = $&level
+  end
+  foreach node casgatep casgaten boostp boostn
     let level = {$tranplot}.v({$block}.{$node})[last]
     alterparam start_{$block}_{$node} = $&level
   end

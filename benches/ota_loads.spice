@@ -1,5 +1,6 @@
 .include $ROOT/cells/aalf_bias.spice
 .include $ROOT/cells/aalf_ota.spice
+.include $ROOT/cells/aalf_ota_wrapper.spice
 .include $ROOT/cells/aalf_cmfb.spice
 
 vsupply vdd 0 {vdd}
@@ -26,7 +27,7 @@ rrstb rstbsource rstb {rsource}
 
 * integrator 1
 * each loop is probed by a series voltage source and a shunt current source (Tian's method), one run each
-xota1 vdd 0 g1p g1n o1p o1n cm1 vbp vbpc vbnc vbn aalf_ota
+xota1 vdd 0 g1p g1n o1p o1n cm1 vbp vbpc vbnc vbn aalf_ota_wrapper
 vprobe1p g1p s1p dc 0 ac 0
 vprobe1n g1n s1n dc 0 ac 0
 iprobe1p 0 s1p dc 0 ac 0
@@ -49,7 +50,7 @@ cws1p s1p 0 20f
 cws1n s1n 0 20f
 
 * integrator 2
-xota2 vdd 0 g2p g2n o2p o2n cm2 vbp vbpc vbnc vbn aalf_ota
+xota2 vdd 0 g2p g2n o2p o2n cm2 vbp vbpc vbnc vbn aalf_ota_wrapper
 vprobe2p g2p s2p dc 0 ac 0
 vprobe2n g2n s2n dc 0 ac 0
 iprobe2p 0 s2p dc 0 ac 0

@@ -17,13 +17,13 @@ let smallest = 1
 foreach block xota1 xota2
   let lowest = 1
   foreach device xtail xinp xinn xcaspp xcaspn xtopp xtopn xauxtailp xauxinp xauxrefp xauxtailn xauxinn xauxrefn
-    let margin = @n.{$block}.{$device}.nsg13_lv_pmos[vds] - @n.{$block}.{$device}.nsg13_lv_pmos[vdss]
+    let margin = @n.{$block}.xamp.{$device}.nsg13_lv_pmos[vds] - @n.{$block}.xamp.{$device}.nsg13_lv_pmos[vdss]
     let margin_mv = margin*1e3
     echo "margin of {$block}.{$device} in mV: $&margin_mv"
     let lowest = min(lowest, margin)
   end
   foreach device xfoldp xfoldn xcasnp xcasnn xauxloadp xauxloadn
-    let margin = @n.{$block}.{$device}.nsg13_lv_nmos[vds] - @n.{$block}.{$device}.nsg13_lv_nmos[vdss]
+    let margin = @n.{$block}.xamp.{$device}.nsg13_lv_nmos[vds] - @n.{$block}.xamp.{$device}.nsg13_lv_nmos[vdss]
     let margin_mv = margin*1e3
     echo "margin of {$block}.{$device} in mV: $&margin_mv"
     let lowest = min(lowest, margin)
@@ -53,7 +53,7 @@ let smallest_mv = min(smallest, lowest)*1e3
 echo "saturation_mv = $&smallest_mv"
 
 * diode-connected devices
-foreach device xota1.xauxdiop xota1.xauxdion xota2.xauxdiop xota2.xauxdion xbias.xrefn1 xbias.xfoldn xbias.xcasnc
+foreach device xota1.xamp.xauxdiop xota1.xamp.xauxdion xota2.xamp.xauxdiop xota2.xamp.xauxdion xbias.xrefn1 xbias.xfoldn xbias.xcasnc
   let margin_mv = (@n.{$device}.nsg13_lv_nmos[vds] - @n.{$device}.nsg13_lv_nmos[vdss])*1e3
   echo "margin of diode $device in mV: $&margin_mv"
 end

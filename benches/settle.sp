@@ -2,6 +2,7 @@ AALF settling of each OTA in its integrator's transfer phase
 
 .include $ROOT/cells/aalf_bias.spice
 .include $ROOT/cells/aalf_ota.spice
+.include $ROOT/cells/aalf_ota_wrapper.spice
 .include $ROOT/cells/aalf_cmfb.spice
 
 vsupply vdd 0 {vdd}
@@ -30,7 +31,7 @@ rstepp stepsourcep stepp 10k
 rstepn stepsourcen stepn 10k
 
 * integrator 1
-xota1 vdd 0 s1p s1n o1p o1n cm1 vbp vbpc vbnc vbn aalf_ota
+xota1 vdd 0 s1p s1n o1p o1n cm1 vbp vbpc vbnc vbn aalf_ota_wrapper
 xca1p o1p s1n cap_cmim w=11.5u l=11.5u m=115
 xca1n o1n s1p cap_cmim w=11.5u l=11.5u m=115
 xcs1p stepp s1p cap_cmim w=11.5u l=11.5u m=2
@@ -47,7 +48,7 @@ cws1p s1p 0 20f
 cws1n s1n 0 20f
 
 * integrator 2
-xota2 vdd 0 s2p s2n o2p o2n cm2 vbp vbpc vbnc vbn aalf_ota
+xota2 vdd 0 s2p s2n o2p o2n cm2 vbp vbpc vbnc vbn aalf_ota_wrapper
 xcb2p o2p s2n cap_cmim w=11.5u l=11.5u m=59
 xcb2n o2n s2p cap_cmim w=11.5u l=11.5u m=59
 xc22p stepp s2p cap_cmim w=11.5u l=11.5u

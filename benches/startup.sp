@@ -2,6 +2,7 @@ AALF bias start-up from a 100 us supply ramp and from the zero-current state on 
 
 .include $ROOT/cells/aalf_bias.spice
 .include $ROOT/cells/aalf_ota.spice
+.include $ROOT/cells/aalf_ota_wrapper.spice
 .include $ROOT/cells/aalf_core.spice
 .include $ROOT/rtl/aalf_divider.spice
 
@@ -32,8 +33,8 @@ xwithoutkick vddwithout 0 vbpw vbpcw vbncw vbnw vbcmw vcmow vcmiw aalf_bias
 xholdpw xwithoutkick.refp holdb vdds vdds sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xholdnw xwithoutkick.refn hold 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xdisable xwithoutkick.kick vdds 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xotaload5 vdds 0 vcmiw vcmiw outp5 outn5 vbcmw vbpw vbpcw vbncw vbnw aalf_ota
-xotaload6 vdds 0 vcmiw vcmiw outp6 outn6 vbcmw vbpw vbpcw vbncw vbnw aalf_ota
+xotaload5 vdds 0 vcmiw vcmiw outp5 outn5 vbcmw vbpw vbpcw vbncw vbnw aalf_ota_wrapper
+xotaload6 vdds 0 vcmiw vcmiw outp6 outn6 vbcmw vbpw vbpcw vbncw vbnw aalf_ota_wrapper
 .save v(xwithoutkick.degen) v(xwithoutkick.kick)
 
 * With this instance in the deck the operating point at ss_cold failed at the default 100 iterations and
@@ -43,10 +44,10 @@ xotaload6 vdds 0 vcmiw vcmiw outp6 outn6 vbcmw vbpw vbpcw vbncw vbnw aalf_ota
 
 * loads
 * the bias nodes feed two OTAs and two CMFBs in the filter, whose gates are their load
-xotaload1 vdd 0 vcmi vcmi outp1 outn1 vbcm vbp vbpc vbnc vbn aalf_ota
-xotaload2 vdd 0 vcmi vcmi outp2 outn2 vbcm vbp vbpc vbnc vbn aalf_ota
-xotaload3 vdds 0 vcmis vcmis outp3 outn3 vbcms vbps vbpcs vbncs vbns aalf_ota
-xotaload4 vdds 0 vcmis vcmis outp4 outn4 vbcms vbps vbpcs vbncs vbns aalf_ota
+xotaload1 vdd 0 vcmi vcmi outp1 outn1 vbcm vbp vbpc vbnc vbn aalf_ota_wrapper
+xotaload2 vdd 0 vcmi vcmi outp2 outn2 vbcm vbp vbpc vbnc vbn aalf_ota_wrapper
+xotaload3 vdds 0 vcmis vcmis outp3 outn3 vbcms vbps vbpcs vbncs vbns aalf_ota_wrapper
+xotaload4 vdds 0 vcmis vcmis outp4 outn4 vbcms vbps vbpcs vbncs vbns aalf_ota_wrapper
 
 * whole filter on the steady supply, released from reset in a clock low phase at 41 us
 .param trel=41.015625u

@@ -1,4 +1,4 @@
-.subckt aalf_ota vdd vss inp inn outp outn cmfb vbp vbpc vbnc vbn
+.subckt aalf_ota vdd vss inp inn outp outn cmfb vbp vbpc vbnc vbn boostp casgatep boostn casgaten
 
 * tail and input pair
 * fingers of 4u/2u match the bias replica at 0.25 uA each. The pair takes 6 uA against 2 uA in each
@@ -44,11 +44,5 @@ xauxinn boostn foldn auxtailn vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p 
 xauxrefn auxmirn vbnc auxtailn vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xauxdion auxmirn auxmirn vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xauxloadn boostn auxmirn vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-
-* boost loop probes
-* zero-volt sources from each boost output to its cascode gate, where the stability bench breaks the
-* boost loop; in layout each is a wire
-vboostp casgatep boostp dc 0
-vboostn casgaten boostn dc 0
 
 .ends

@@ -799,6 +799,15 @@ Offset from wiring that was not mirrored
    capacitance rose from 1527 to 1658 fF, mostly between sump and sumn (112 to 177 fF), where it does
    not move charge, and the extracted charge gain fell by 0.08 %, from 0.99824 to 0.99746 at tt.
 
+Charge-gain bench blind to a feedback unit on the input
+   The charge-gain bench held the input at +V and v2 at -V differential, so vfp and v2n sat at the same
+   level. A Cfb unit switched from vfp in place of v2n then moved the same charge, and in a scratch copy of
+   the schematic with both Cfbp switches fed from vfp the bench read 0.99978 at tt and passed (int1_array,
+   signoff sim --schematic, 2026-12-26). The same blind spot was found while writing the second array's
+   bench. Fix: v2 is held at half of V, and the charge per clock is divided by the mean of the two levels.
+   The same slip then read 1.1664. The drawn array reads 0.99731, 0.99756 and 0.99707 at tt, ss_cold and
+   ff_hot, and the schematic 0.99992, 0.99987 and 0.99994 (int1_array, signoff sim, 2026-12-26).
+
 Startup bench stopped at ff_hot at the loose settings
    The first whole CI run of the new generator (clean clone of commit dca6399, 2026-12-25) stopped the
    startup bench at ff_hot 25.4 us into its record, with a too-small step at the restart bias's
@@ -811,6 +820,101 @@ Startup bench stopped at ff_hot at the loose settings
    ss_cold converged only through ngspice's transient fallback. Their figures were within their rows.
    The cause in the three OTA load benches is described under 'OTA load benches at ss_cold on a
    transient operating point'. The ripple sample's was not looked into.
+
+Amplifier layout
+----------------
+
+layout/aalf_ota.py draws the amplifier once from the kit's multi-finger PCells. Each row is one PCell
+whose source and drain columns are wired to Metal2 buses, Metal3 lanes join the blocks, and Metal4 carries
+the boost inputs and vbnc across. The figures below come from the kit's two decks through ``make layout``
+and from ``signoff extract`` and ``signoff run signoff/aalf_ota.toml``, all on 2026-12-26.
+
+Lone via pads under the minimum areas
+   The first GDS broke M1.d, M2.d, M3.d and M4.d at 40 places, each a via of a lane's end or of a stack
+   whose pad of 0.3 by 0.3 um (0.09 um2) met no line on its own layer. Fix: every via pad is 0.3 by
+   0.5 um (0.15 um2), above the 0.144 um2 of Metal2 to 4, and the Metal1 pad 0.26 by 0.36 um.
+
+pSD gap between the rows of a shared strap
+   Two PMOS rows that face each other across one gate strap leave 0.86 um between their active areas, and
+   their PCells' own pSD then lay 0.26 um apart against the 0.31 um of pSD.b. Fix: one pSD rectangle
+   spans both rows and the strap between them. The strap poly was p+ already under each PCell's pSD.
+
+Folding-node lanes against the input pair's columns
+   With the foldp and foldn lanes at 2 um from the centre line, the Via2 pad of each lane on the input
+   pair's buses lay 0.08 um from the Via1 pad of the pair's drain column at 2.38 um (M2.b). Fix: the lanes
+   run at 1.2 um from the centre line, between the tail column at the centre and those drain columns.
+   The first GDS had also put the inp and inn buses in the input pair's channel 0.2 um apart (M2.b),
+   and they now lie 0.7 um apart on centre.
+
+Folding nodes shorted in the sink channels
+   The first LVS found foldp and foldn one net. Cause: each channel between two sink rows held the vss
+   bus and one fold bus for both nodes, on the view that foldp's column sits left and foldn's right. In
+   the rows ordered BA the columns are the other way round, and each fold bus, drawn from its column to
+   its own lane near the centre, then crossed the other's. Fix: three buses a channel, each node on its
+   own height.
+
+foldn lane short of its bus
+   The same LVS found the inp device's units of the upper input row on a net of their own. Cause: the
+   foldn lane started at the height of the foldp bus, 1.6 um below the foldn bus of the upper input row.
+   Fix: each lane starts at its own node's bus.
+
+Boost wells left floating
+   The same LVS found the PMOS of both boost amplifiers with their bodies and the aux tails' sources on
+   two nets of their own. Cause: each boost amplifier sits in its own well inside a ring of ties, which
+   nothing joined to vdd. Fix: a Metal3 lane from the ring of the top sources to each boost well's ring.
+
+Mirror gate strap short of its column
+   The boost amplifiers' NMOS pair (diode and load on one gate) came out with the gate on a net of its
+   own. Cause: the strap's Metal1 line ended at the last gate contact, 1.2 um short of the auxmir column
+   that it should meet. Fix: the line runs on to that column.
+
+Middle of the sinks over 20 um from a substrate tie
+   The project's own rule script found the middle 10 um of the NMOS cascodes and of three sink rows
+   farther than 20 um from any substrate tie (LU.b), because the only tie was the ring about the whole
+   cell, 25 um from the centre line. The kit's deck passed them, because it flags an n+ area only where
+   no part of it lies within reach (Kit rule script, below). Fix: a substrate tie between the two NMOS
+   cascodes on the centre line, joined by Metal1 to the middle vss column of the first sink row. The
+   cascodes moved 0.3 um apart for it. The script then found no violation.
+
+Folding nodes wired unlike each other
+   After the channel fix the extraction held 25.26 fF on foldp against 26.06 fF on foldn, and 8.57 fF from
+   foldp to vss against 9.74 fF from foldn. Cause: the channel buses lay vss, then one fold node, then
+   the other, with the near node swapped from channel to channel. That swap followed the rows' order, so
+   the long buses of the BA channels were always foldn's near vss. Fix: the vss bus runs between the two
+   fold buses, which swap sides from channel to channel. The totals then read 26.74 and 27.02 fF, and the
+   largest difference of any pair of mirrored couplings is 0.79 fF (fold node to vss). Of the other pairs
+   inp and inn differ by 0.29 fF and topp and topn by 0.24 fF in total, and the boost, cascode-gate and
+   output nets by 0.003 fF or less. The offset bench without mismatch read 0.001 mV at tt with the
+   extracted amplifier (offset_floor, signoff sim, 2026-12-26).
+
+Extraction refused before the merged netlist existed
+   ``signoff extract`` reads the configuration's ``extracted`` path and stops when the file is missing,
+   which is always so on a clean clone, because that file is made from the extraction. Fix:
+   signoff/aalf_ota.toml takes the path from a [vars] entry, and make sets it to "" with ``-D merged=``
+   while it extracts, with ``--out`` so that it leaves the run folder of the configuration alone.
+
+Fingers merged into one device per instance
+   The extraction gives every finger as a device of its own, 188 an amplifier with the 32 dummy fingers,
+   so the whole filter would simulate about 575 MOS devices against 241. tools/merge_fingers.py folds
+   the fingers of each schematic instance back into one device with the instance's name, terminal order,
+   total width and finger count, and adds each finger's drain and source areas and perimeters to the side
+   that its nets reach. It matches fingers by model, length, gate, body and the pair of diffusion nets,
+   drops fingers whose four terminals share one net, and stops on any finger or instance that it cannot
+   match exactly. signoff simulates the result through the cell's ``extracted`` key and checks itself
+   that it matches the schematic and holds at least half of Magic's wiring capacitance. A 64-clock range A
+   step at tt with the merged amplifier took 43,515 transient iterations in 73.4 s of analysis time, and
+   with the unmerged extraction 43,829 iterations in 192.5 s, 2.6 times as long (signoff sim step_a cut to
+   0.52 ms, scratch copy of this work, 2026-12-26, one run at a time). On scratch decks with the gate
+   off, a merged device of two and of three fingers read 1.149 and 1.045 fF of drain capacitance against
+   1.350 and 1.441 fF for the same fingers apart, and the same DC currents (ngspice, tt, 2026-12-26). The
+   schematic instance is a device of the merged form, so the merged netlist keeps what the schematic
+   simulated there.
+
+Transient operating point of the gain bench at ss_cold
+   With the extracted amplifier the first operating point of the gain bench's clocked transient at
+   ss_cold fell back to a transient one, which signoff notes. It sets only where the 172 us transient in
+   reset starts, as under 'OTA load benches at ss_cold on a transient operating point'. The gain then read
+   85.654 dB against 85.657 dB on the schematic.
 
 Mismatch sweeps
 ---------------
@@ -1144,6 +1248,22 @@ Tool facts
   moves the base. A sample is run again by hand in a copy of its run folder, with the kit's .spiceinit
   and PDK=ihp-sg13g2. A ``--samples`` log names only the first run that failed, and each sample's figures
   are in its own run.log and post.log.
+
+* signoff's extraction names every net of a drawn cell after the schematic's, through its own LVS match,
+  whether the net is labelled or not. Devices come as X0, X1, and so on, one a finger, some with drain
+  and source exchanged against the schematic.
+* A text on a metal's pin datatype (8/25, 10/25) on a net that is no port of the schematic stays a net
+  name and makes no port of the extraction.
+* ``signoff extract`` takes ``-D NAME=VALUE`` and ``--out`` as ``signoff run`` does, and ``signoff run``
+  takes ``-j`` for its cores.
+* In kind models a cell's ``extracted`` netlist that does not match the schematic, or that holds under
+  half of Magic's wiring capacitance, leaves every row whose bench holds the cell without a value ('is
+  not an extraction of this cell').
+* A well tie ring drawn as Activ, Cont and Metal1 in NWell without nBuLay passes the kit's decks and ties
+  the well in the extraction. The ntap1 PCell draws nBuLay, which brings the NBL spacing rules with it.
+* PSP103 in ngspice reports the same vds and ids for a device written with drain and source exchanged,
+  for both polarities (scratch deck, 2026-12-26).
+* The kit's decks check the amplifier's 188 fingers in about 13 s together, one thread each.
 
 Kit rule script
 ---------------
