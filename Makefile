@@ -31,7 +31,7 @@ build/rtl/aalf_divider.vvp: rtl/aalf_divider.sv rtl/aalf_divider_cosim.sv rtl/bu
 help:
 	@echo "targets:"
 	@echo "  make sim       whole-filter step on transistors, prints corner_hz and dc_gain_db"
-	@echo "                 (about 5.3 min: T, 316 s for range A at tt alone on commit fc3ac52, README Run time)"
+	@echo "                 (about 8 min: T, 487 s for range A at tt alone with the drawn amplifiers, README Run time)"
 	@echo "  make test      the measurement tests"
 	@echo "  make signoff   signoff run, the project's sign-off"
 	@echo "  make rtl       builds the divider for d_cosim"
@@ -110,7 +110,7 @@ KIT_DRC_EXTRA := $(KLAYOUT_PATH)/tech/drc/rule_decks/sg13g2_maximal.drc
 
 layout-gds: $(DRAWN:%=build/gds/%.gds) build/merged/aalf_ota.spice
 
-build/gds/%.gds: layout/%.py
+build/gds/%.gds: layout/%.py layout/drawing.py
 	@mkdir -p build/gds
 	klayout -zz -r $<
 

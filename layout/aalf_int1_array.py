@@ -1,21 +1,12 @@
 import os
+import sys
 import pya
 
-root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-gds_path = os.path.join(root, "build", "gds", "aalf_int1_array.gds")
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from drawing import Drawing, dbu  # noqa: E402
 
-layout = pya.Layout()
-layout.technology_name = "sg13g2"
-layout.dbu = 0.001
-top = layout.create_cell("aalf_int1_array")
-
-layers = {
-    "GatPoly": (5, 0), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
-    "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
-    "TopVia1": (125, 0), "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0),
-    "NWell": (31, 0),
-}
-pins = {"Metal1": (8, 25), "Metal3": (30, 25), "Metal4": (50, 25), "TopMetal2": (134, 25)}
+drawing = Drawing("aalf_int1_array")
+layout = drawing.layout
 
 # unit grid
 unit = 11.5
@@ -45,41 +36,24 @@ def mirror_x(x):
     return 2 * centre_x - x
 
 
-def dbu(value):
-    return int(round(value * 1000))
-
-
 def rect(layer, x1, y1, x2, y2, mirrored=False):
-    index = layout.layer(*layers[layer])
-    top.shapes(index).insert(pya.Box(dbu(min(x1, x2)), dbu(min(y1, y2)), dbu(max(x1, x2)), dbu(max(y1, y2))))
+    drawing.rect(layer, x1, y1, x2, y2)
     if mirrored:
-        rect(layer, mirror_x(x1), y1, mirror_x(x2), y2)
+        drawing.rect(layer, mirror_x(x1), y1, mirror_x(x2), y2)
 
 
 def square(layer, x, y, size, mirrored=False):
     rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2, mirrored)
 
 
-def label(layer, text, x, y):
-    index = layout.layer(*pins[layer])
-    top.shapes(index).insert(pya.Text(text, pya.Trans(dbu(x), dbu(y))))
-
-
-variants = {}
+label = drawing.label
 
 
 def place(name, x, y, mirrored=False, **params):
-    key = (name, tuple(sorted(params.items())))
-    if key not in variants:
-        cell = layout.create_cell(name, "SG13_dev", dict(params))
-        if cell is None:
-            raise SystemExit(f"error: SG13_dev has no PCell {name}")
-        variants[key] = cell
-    top.insert(pya.CellInstArray(variants[key].cell_index(), pya.Trans(dbu(x), dbu(y))))
+    cell = drawing.pcell(name, pya.Trans(dbu(x), dbu(y)), **params)
     if mirrored:
-        trans = pya.Trans(dbu(mirror_x(x)), dbu(y)) * pya.Trans.M90
-        top.insert(pya.CellInstArray(variants[key].cell_index(), trans))
-    return variants[key]
+        drawing.pcell(name, pya.Trans(dbu(mirror_x(x)), dbu(y)) * pya.Trans.M90, **params)
+    return cell
 
 
 # every row but the centre row is half side p and half side n, left half p in rows marked p
@@ -360,7 +334,4 @@ for (net, y), taps in track_taps.items():
         labelled.add(net)
 crossing(track_heights["sump", 0], track_heights["sumn", 0], "Metal3", "Metal4", "Via3")
 
-os.makedirs(os.path.dirname(gds_path), exist_ok=True)
-layout.write(gds_path)
-box = top.dbbox()
-print(f"wrote {os.path.relpath(gds_path, root)}: {box.width():.2f} x {box.height():.2f} um")
+drawing.write()

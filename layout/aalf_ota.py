@@ -1,20 +1,14 @@
 import os
+import sys
 import pya
 
-root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-gds_path = os.path.join(root, "build", "gds", "aalf_ota.gds")
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from drawing import Drawing, dbu  # noqa: E402
 
-layout = pya.Layout()
-layout.technology_name = "sg13g2"
-layout.dbu = 0.001
-top = layout.create_cell("aalf_ota")
-
-layers = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0),
-    "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "pSD": (14, 0), "NWell": (31, 0),
-    "Substrate": (40, 0),
-}
-pins = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25)}
+drawing = Drawing("aalf_ota")
+layout = drawing.layout
+rect = drawing.rect
+label = drawing.label
 
 # side p is drawn left of the centre line as the mirror image of side n
 twin = {"foldn": "foldp", "topn": "topp", "outn": "outp", "casgaten": "casgatep", "boostn": "boostp",
@@ -25,22 +19,8 @@ def side_net(net, mirrored):
     return twin.get(net, net) if mirrored else net
 
 
-def dbu(value):
-    return int(round(value * 1000))
-
-
-def rect(layer, x1, y1, x2, y2):
-    index = layout.layer(*layers[layer])
-    top.shapes(index).insert(pya.Box(dbu(min(x1, x2)), dbu(min(y1, y2)), dbu(max(x1, x2)), dbu(max(y1, y2))))
-
-
 def square(layer, x, y, size):
     rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
-def label(layer, text, x, y):
-    index = layout.layer(*pins[layer])
-    top.shapes(index).insert(pya.Text(text, pya.Trans(dbu(x), dbu(y))))
 
 
 # pads of 0.3 by 0.5 meet the minimum metal areas where a via stands alone
@@ -78,21 +58,9 @@ def poly_contact(x, y):
     square("Metal1", x, y, 0.26)
 
 
-variants = {}
-
-
 def pcell(name, x, y, mirrored=False, **params):
-    key = (name, tuple(sorted(params.items())))
-    if key not in variants:
-        cell = layout.create_cell(name, "SG13_dev", dict(params))
-        if cell is None:
-            raise SystemExit(f"error: SG13_dev has no PCell {name}")
-        variants[key] = cell
     trans = pya.Trans(dbu(-x if mirrored else x), dbu(y))
-    if mirrored:
-        trans = trans * pya.Trans.M90
-    top.insert(pya.CellInstArray(variants[key].cell_index(), trans))
-    return variants[key]
+    return drawing.pcell(name, trans * pya.Trans.M90 if mirrored else trans, **params)
 
 
 class Row:
@@ -553,7 +521,4 @@ for x, net in ((-fold_lane, "foldp"), (fold_lane, "foldn")):
 ring("p", *outer)
 label("Metal1", "vss", outer[0] - 0.4, fold_rows[5].y0)
 
-os.makedirs(os.path.dirname(gds_path), exist_ok=True)
-layout.write(gds_path)
-box = top.dbbox()
-print(f"wrote {os.path.relpath(gds_path, root)}: {box.width():.2f} x {box.height():.2f} um")
+drawing.write()
