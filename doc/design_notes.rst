@@ -912,9 +912,28 @@ Fingers merged into one device per instance
 
 Transient operating point of the gain bench at ss_cold
    With the extracted amplifier the first operating point of the gain bench's clocked transient at
-   ss_cold fell back to a transient one, which signoff notes. It sets only where the 172 us transient in
-   reset starts, as under 'OTA load benches at ss_cold on a transient operating point'. The gain then read
-   85.654 dB against 85.657 dB on the schematic.
+   ss_cold fell back to a transient one, which signoff notes, and in the CI run of commit f0dc0ae so did
+   the same point of the stability, saturation and swing benches at ss_cold, which share the load
+   fixture. It sets only where the 172 us transient in reset starts, as under 'OTA load benches at
+   ss_cold on a transient operating point', and the closed-loop .op runs after it converged. The gain
+   then read 85.654 dB against 85.657 dB on the schematic, the saturation margin 58.249 mV against
+   58.250 mV, and the output ranges and margins moved by at most 0.9 mV and 1 deg against the CI run of
+   commit f43bc5b. That was not looked into further.
+
+Second-integrator array and prefilter
+-------------------------------------
+
+Both blocks have a configuration of their own with one row, run on the schematic until they are drawn.
+
+Second array's charge bench blind at equal levels
+   The first version of benches/int2_array_charge.sp held v1 and v2 at equal differential levels, so v1n
+   and v2p sat at one level, and with the CQn unit moved onto C2n's switch it read 0.99981 and passed
+   (schematic, tt, 2026-12-26). Fix: v2 is held at half of v1, and the charge per clock is divided by the
+   mean of the two levels. In a scratch copy of the schematic the slips tried then read 0.667 (a top
+   plate of C2 or CQ on vcmi, vcmo or bn), 1.167 (CQn sampling v1p, or CQp's switches fed from v1n), 0.833
+   (C2p sampling v2p) and 0.333 (C2n's switches fed from v1n, the crossing lost), every one outside 0.99
+   to 1.01, and the clean schematic 0.99992, 0.99988 and 0.99995 at tt, ss_cold and ff_hot. One CB unit
+   short on one side read 1.0086, inside the row, as one CA unit does for the first array.
 
 Mismatch sweeps
 ---------------

@@ -320,3 +320,107 @@ mismatch stability sweep at ss_cold, and read the output of the ss_cold step rec
      - minor
      - One figure, T of 316 s for range A at tt alone on commit fc3ac52, in make help and the README.
      - make help and the README's Run time.
+
+Review of the finished specification
+====================================
+
+The filter with every part of the specification built was read again: the model and its benches, the
+divider and its flow script, the datasheet and its plots, both sign-off configurations and the lock copy,
+the CI script, the open list, the mismatch tables and the ff_hot ripple record. The review ran the CI
+script on a fresh clone and compared the model's range A step at tt with a transistor record, sample by
+sample.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Sample 7 of the settled range A step at tt stops with a too-small time step at 0.699 ms, and its
+       cause is not recorded.
+     - moderate
+     - Not done yet. The sample stays a listed miss.
+     - The row mc of signoff/pending.
+   * - S2
+     - The 100-sample offset figures in mc/results_a.md are integrator 1's share, while the offset row
+       now sums both shares per sample.
+     - minor
+     - Not done yet. The offset sweeps have not been run again.
+     - Nothing yet.
+   * - S3
+     - The README repeats the datasheet's design, ports, layout and model.
+     - minor
+     - Not done yet.
+     - Nothing yet.
+   * - S4
+     - No full-scale linearity is given, and the model is linear.
+     - moderate
+     - Not done yet.
+     - Nothing yet.
+
+Review of the plan after the specification
+==========================================
+
+The plan's section on the work after the specification, the drawn signal path and the power-down mode,
+was read against the cells as built, hunting faults that the new work would cause or miss. No circuit was
+simulated for this table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - In power-down the start-up arm's gate sits on vcmo, held at vss, so its current grows to 0.3 to
+       1 uA, and taking vbnc to vdd would draw 1.6 to 2.8 uA through its string.
+     - serious
+     - A series device driven by pd in the arm, kick held at vss and vbnc left at vss.
+     - Not built yet: the power-down mode.
+   * - P2
+     - rst_n rising 10 us after pd falls would release the reset while vcmi still recharges, about 0.2 V
+       above VDD/4.
+     - serious
+     - Only pd restarts the wake-up count, which runs to its end whatever rst_n does.
+     - Not built yet: the power-down mode.
+   * - P3
+     - The extracted amplifier turns the boost-loop probe sources into wires and renames its devices, so
+       the two boost-loop rows and both saturation rows could not run.
+     - serious
+     - The drawn amplifier brings each boost output and cascode gate out as pins, aalf_ota_wrapper joins
+       them through the probe sources, every net that a bench reads is labelled, and the simulated
+       netlist names each device after its schematic instance (tools/merge_fingers.py).
+     - Rows boost1_stability, boost2_stability, saturation_margin and saturation_margin_supply on the
+       extracted amplifier, every corner, met in the CI run of commit f0dc0ae.
+   * - P4
+     - Extracted finger by finger, the amplifiers would grow the whole filter from about 245 MOS devices
+       to over 500, against a T already over its 5 min.
+     - moderate
+     - The fingers of each schematic instance are merged into one device in the simulated netlist. T was
+       measured with the extracted amplifier, and the CI time is recorded.
+     - README, Run time: T 487 s with the drawn amplifiers against 463 s on the schematic the same day,
+       CI 58.1 min. A 64-clock step took 2.6 times as long unmerged (design notes, Fingers merged into
+       one device per instance).
+   * - P5
+     - The logic draws nothing in ngspice, so a power-down current from a transient misses its switching.
+     - minor
+     - The stock flow's power report at 128 kHz with pd high is added.
+     - Not built yet: the power-down mode.
+   * - P6
+     - Through the wake-up count the model would give 0 V where the transistors hold each output near
+       vcmo.
+     - minor
+     - The model gives 0 V only while pd is high.
+     - Not built yet: the power-down mode.
+   * - P7
+     - The second-integrator array needs an odd row count, 11 by 11 units, and comes to about 40,400 um2.
+     - minor
+     - Its area budget is 45,000 um2.
+     - Not drawn yet. Its configuration signoff/aalf_int2_array.toml holds its row on the schematic.

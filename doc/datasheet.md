@@ -85,48 +85,52 @@ and 85 C with best-case rhigh and cap_cmim.
 ## Electrical characteristics
 
 The figures come from the runs listed under Runs. Source names what was simulated. Transistors with the
-extracted array means the whole filter on transistors, every block from its schematic, with the
-first-integrator array as its extracted layout (capacitance only). Model means the SystemVerilog model
+drawn blocks extracted means the whole filter on transistors, with the first-integrator array and both
+amplifiers as their extracted layouts (capacitance only, each amplifier device's fingers merged) and
+every other block from its schematic. Extracted amplifiers means the amplifiers' own benches, with the
+amplifiers extracted and the bias and CMFB from their schematics. Model means the SystemVerilog model
 with its parameters from block simulations at the same corner.
 
 | parameter | condition | source | run | limit | tt | ss_cold | ff_hot | unit |
 |---|---|---|---|---|---|---|---|---|
-| corner, range A | step fit, 0.2 V step, 400 clocks | transistors with the extracted array | C | 242.5 to 257.5 | 249.61 | 249.22 | 249.77 | Hz |
-| corner, range B | the same | transistors with the extracted array | C | 60.625 to 64.375 | 62.486 | 62.494 | 62.469 | Hz |
-| DC gain, range A | the same fit | transistors with the extracted array | C | -0.2 to 0.2 | -0.089 | -0.128 | -0.059 | dB |
-| DC gain, range B | the same fit | transistors with the extracted array | C | -0.2 to 0.2 | -0.036 | -0.045 | -0.030 | dB |
+| corner, range A | step fit, 0.2 V step, 400 clocks | transistors with the drawn blocks extracted | C | 242.5 to 257.5 | 249.62 | 249.22 | 249.77 | Hz |
+| corner, range B | the same | transistors with the drawn blocks extracted | C | 60.625 to 64.375 | 62.486 | 62.495 | 62.470 | Hz |
+| DC gain, range A | the same fit | transistors with the drawn blocks extracted | C | -0.2 to 0.2 | -0.089 | -0.127 | -0.059 | dB |
+| DC gain, range B | the same fit | transistors with the drawn blocks extracted | C | -0.2 to 0.2 | -0.036 | -0.045 | -0.030 | dB |
 | alias rejection | 127.95 kHz tone against an equal 50 Hz tone, range A | model with the prefilter's .ac | C | at least 20 | 28.7 | 32.3 | 24.2 | dB |
-| supply ripple rejection | 20 mV at 1 kHz on vdd, range A, worse of two mismatch samples | transistors with the extracted array | C | at least 46 | 74.2 | 77.5 | 69.3 | dB |
-| input noise, 0.5 to 250 Hz | range A, estimate from .noise and kT/C | schematic, estimate | C | at most 60 | 51.4 | | | uVrms |
-| supply current | range A, clocked | transistors with the extracted array | C | at most 36 | 25.3 | | | uA |
-| output offset, sigma | 30 fixed-seed mismatch samples, no trim | transistors with the extracted array | C | at most 3 | 1.55 | | | mV |
-| model corner against transistors | range A | model and transistors with the extracted array | C | within 1.5 | 0.20 | 0.18 | 0.23 | % |
+| supply ripple rejection | 20 mV at 1 kHz on vdd, range A, worse of two mismatch samples | transistors with the drawn blocks extracted | C | at least 46 | 74.5 | 77.7 | 69.1 | dB |
+| input noise, 0.5 to 250 Hz | range A, estimate from .noise and kT/C | extracted amplifiers, estimate | C | at most 60 | 51.6 | | | uVrms |
+| supply current | range A, clocked | transistors with the drawn blocks extracted | C | at most 36 | 25.3 | | | uA |
+| output offset, sigma | 30 fixed-seed mismatch samples, no trim | transistors with the drawn blocks extracted | C | at most 3 | 1.55 | | | mV |
+| model corner against transistors | range A | model and transistors with the drawn blocks extracted | C | within 1.5 | 0.20 | 0.18 | 0.23 | % |
 | model corner | range A | model | C | | 250.12 | 249.67 | 250.34 | Hz |
 | model DC gain | range A | model | C | | -0.081 | -0.120 | -0.050 | dB |
-| output settling before p1 falls | change over the 0.5 us that end 50 ns before p1 falls, range A / B | transistors with the extracted array | C | at most 60 | 0.006 / 0.30 | 0.12 / 1.21 | 0.003 / 0.026 | uV |
-| p1 width, shortest of the record | range A / B | transistors with the extracted array | C | at least 3.75 | 3.835 / 3.859 | 3.833 / 3.819 | 3.864 / 3.863 | us |
+| output settling before p1 falls | change over the 0.5 us that end 50 ns before p1 falls, range A / B | transistors with the drawn blocks extracted | C | at most 60 | 0.011 / 0.28 | 0.12 / 1.19 | 0.006 / 0.031 | uV |
+| p1 width, shortest of the record | range A / B | transistors with the drawn blocks extracted | C | at least 3.75 | 3.836 / 3.859 | 3.833 / 3.819 | 3.865 / 3.863 | us |
 | phase non-overlap | | schematic | C | 20 to 150 | 45.5 | 62.2 | 37.1 | ns |
 | early-phase lead | | schematic | C | at least 10 | 21.2 | 29.4 | 17.2 | ns |
 | slowest phase edge, 10 to 90 % | | schematic | C | at most 20 | 1.67 | 2.73 | 1.31 | ns |
-| bias start-up | from a 100 us supply ramp | transistors with the extracted array | C | at most 200 | 84.4 | 86.8 | 83.0 | us |
-| output common mode at the end of reset | against vcmo | transistors with the extracted array | C | within 20 | 3.09 | -1.34 | 9.95 | mV |
-| vcmo / vcmi through reset | against VDD/2 and VDD/4 | transistors with the extracted array | C | within 5 | 0.016 / 0.034 | 0.003 / 0.008 | 0.204 / 0.223 | mV |
-| summing nodes 1 / 2 against vcmi, end of the step, range A | | transistors with the extracted array | C | within 50 | -1.6 / -2.2 | -1.9 / -2.2 | 1.5 / -1.0 | mV |
-| the same, range B | | transistors with the extracted array | C | within 50 | 1.4 / -5.4 | -2.9 / -3.0 | 21.1 / -11.4 | mV |
-| the same 0.1 ms after release, range A | | transistors with the extracted array | C | within 50 | -5.4 / -4.4 | -1.2 / -1.3 | -11.3 / -8.6 | mV |
-| the same 0.1 ms after release, range B | | transistors with the extracted array | C | within 50 | -8.7 / -8.2 | -2.2 / -2.0 | -25.7 / -24.8 | mV |
-| integrator 2's share of the output offset, sigma | 30 fixed-seed mismatch samples | transistors with the extracted array | C | at most 0.3 | 0.0014 | | | mV |
-| output offset without mismatch | bench floor and drawn array | transistors with the extracted array | C | within 0.3 | -0.0014 | | | mV |
-| smallest saturation margin, OTAs and bias | at the corner's supply | schematic | C | at least 50 | 76.1 | 58.2 | 101.0 | mV |
-| the same at 1.08 V / 1.32 V | | schematic | C | at least 50 | 69.2 / 82.5 | 58.2 / 91.1 | 83.7 / 101.0 | mV |
-| OTA1 / OTA2 output range per side with 60 dB of gain | at 1.08 V | schematic | C | at least 165 | 271.0 / 271.4 | 328.4 / 328.2 | 180.1 / 179.5 | mV |
-| OTA1 / OTA2 differential phase margin | with their loads | schematic | C | at least 60 | 81.4 / 84.7 | 83.3 / 85.6 | 78.8 / 83.3 | deg |
-| OTA1 / OTA2 common-mode phase margin | switched-capacitor CMFB | schematic | C | at least 45 | 88.8 / 91.0 | 89.4 / 91.1 | 88.4 / 91.0 | deg |
-| OTA1 / OTA2 gain-boost loop phase margin | | schematic | C | at least 45 | 72.4 / 72.5 | 72.9 / 73.0 | 71.1 / 71.2 | deg |
-| OTA1 / OTA2 transfer settling to 0.01 % | with the integrators' capacitors | schematic | C | at most 3.5 | 0.26 / 0.35 | 0.37 / 0.51 | 0.17 / 0.23 | us |
-| OTA1 DC gain | with its loads, as the model takes it | schematic | C | at least 66 | 83.6 | 85.7 | 80.6 | dB |
+| bias start-up | from a 100 us supply ramp | transistors with the drawn blocks extracted | C | at most 200 | 84.4 | 86.8 | 83.0 | us |
+| output common mode at the end of reset | against vcmo | transistors with the drawn blocks extracted | C | within 20 | 3.11 | -1.32 | 10.00 | mV |
+| vcmo / vcmi through reset | against VDD/2 and VDD/4 | transistors with the drawn blocks extracted | C | within 5 | 0.013 / 0.031 | 0.003 / 0.007 | 0.196 / 0.211 | mV |
+| summing nodes 1 / 2 against vcmi, end of the step, range A | | transistors with the drawn blocks extracted | C | within 50 | -1.8 / -2.0 | -2.0 / -2.2 | 0.4 / -0.6 | mV |
+| the same, range B | | transistors with the drawn blocks extracted | C | within 50 | 0.4 / -4.6 | -3.1 / -2.8 | 17.0 / -8.8 | mV |
+| the same 0.1 ms after release, range A | | transistors with the drawn blocks extracted | C | within 50 | -5.3 / -4.2 | -1.2 / -1.3 | -10.9 / -8.0 | mV |
+| the same 0.1 ms after release, range B | | transistors with the drawn blocks extracted | C | within 50 | -7.8 / -7.3 | -2.0 / -1.8 | -22.6 / -21.5 | mV |
+| integrator 2's share of the output offset, sigma | 30 fixed-seed mismatch samples | transistors with the drawn blocks extracted | C | at most 0.3 | 0.0014 | | | mV |
+| output offset without mismatch | bench floor and drawn blocks | transistors with the drawn blocks extracted | C | within 0.3 | 0.001 | | | mV |
+| smallest saturation margin, OTAs and bias | at the corner's supply | extracted amplifiers | C | at least 50 | 76.1 | 58.2 | 101.0 | mV |
+| the same at 1.08 V / 1.32 V | | extracted amplifiers | C | at least 50 | 69.2 / 82.5 | 58.2 / 91.1 | 83.7 / 101.0 | mV |
+| OTA1 / OTA2 output range per side with 60 dB of gain | at 1.08 V | extracted amplifiers | C | at least 165 | 271.7 / 271.6 | 328.5 / 328.0 | 179.2 / 178.6 | mV |
+| OTA1 / OTA2 differential phase margin | with their loads | extracted amplifiers | C | at least 60 | 81.4 / 84.8 | 83.3 / 85.8 | 78.7 / 83.5 | deg |
+| OTA1 / OTA2 common-mode phase margin | switched-capacitor CMFB | extracted amplifiers | C | at least 45 | 87.9 / 90.3 | 88.5 / 90.4 | 87.4 / 90.3 | deg |
+| OTA1 / OTA2 gain-boost loop phase margin | | extracted amplifiers | C | at least 45 | 72.2 / 72.1 | 72.5 / 72.5 | 71.1 / 71.0 | deg |
+| OTA1 / OTA2 transfer settling to 0.01 % | with the integrators' capacitors | extracted amplifiers | C | at most 3.5 | 0.26 / 0.35 | 0.38 / 0.51 | 0.17 / 0.23 | us |
+| OTA1 DC gain | with its loads, as the model takes it | extracted amplifiers | C | at least 66 | 83.6 | 85.7 | 80.6 | dB |
 | prefilter pole | .ac, loaded by the sampling capacitor | schematic | C | | 4599 | 3024 | 7815 | Hz |
-| first-integrator array charge gain | Cin and Cfb against CA, over 2/115 | extracted array | A | 0.99 to 1.01 | 0.9975 | 0.9977 | 0.9972 | |
+| prefilter attenuation at 127.95 kHz | .ac against 1 Hz, loaded by the sampling capacitor | schematic | C | at least 20 | 28.9 | 32.5 | 24.3 | dB |
+| first-integrator array charge gain | Cin and Cfb against CA for the same voltage, over 2/115 | extracted array | C | 0.99 to 1.01 | 0.9973 | 0.9976 | 0.9971 | |
+| second-integrator array charge gain | C2 and CQ against CB for the same voltage, over 2/58 | schematic | C | 0.99 to 1.01 | 0.99992 | 0.99988 | 0.99995 | |
 | divider bench failures | 33650 clkf pulses judged | logic, Icarus | C | 0 | 0 | | | |
 | divider unknown outputs from time zero through reset | 33518 samples | logic, Icarus | C | 0 | 0 | | | |
 | divider routing violations | after detailed routing | routed divider | C | 0 | 0 | | | |
@@ -152,8 +156,9 @@ once a filter clock, at the start of p2.
 ![step responses](datasheet_step.png)
 
 The step responses show the output at the instants an ADC samples it, 50 ns before each p1 falls, for a
-0.2 V differential step. Solid lines are the transistors with the extracted array, dashed lines the model
-with each corner's parameters. The model's final values lie 0.17 to 0.22 mV above the transistors'.
+0.2 V differential step. Solid lines are the transistors with the drawn blocks extracted, dashed lines the
+model with each corner's parameters. At the last sample of the range A record the model lies 0.17 to
+0.19 mV above the transistors.
 
 ![magnitude response](datasheet_magnitude.png)
 
@@ -167,7 +172,7 @@ frequency against its 50 Hz gain, in range A. At 127.95 kHz it equals the alias 
 
 Each plot is drawn by tools/datasheet_plots.py from the run that its caption names. `make plots RUN=folder
 RUN_NAME="..."` draws them again from the folder that a sign-off run leaves. The committed plots come
-from run P, and the model runs behind the range B steps, the magnitude response and the alias response
+from run C, and the model runs behind the range B steps, the magnitude response and the alias response
 were made by the script with that run's parameters at each corner.
 
 ## Area
@@ -179,16 +184,17 @@ were made by the script with that run's parameters at each corner.
 | aalf_prefilter | 50398 | estimate |
 | aalf_int2_array | 28241 | estimate |
 | aalf_bias | 9746 | estimate |
-| aalf_ota, two of them | 4776 | estimate |
+| aalf_ota, two of them | 9653 | drawn (51.8 by 93.2 um each) |
 | aalf_cmfb, two of them | 2658 | estimate |
 | aalf_phases | 2579 | estimate |
-| total | 176535 | drawn, routed and estimated |
+| total | 181412 | drawn, routed and estimated |
 
 An estimate adds the footprints of a block's devices (each transistor's fingers and diffusions with
 0.5 um around them, each rhigh with its heads, each cap_cmim at the array's 14 um pitch for an 11.5 um
 unit) and multiplies them by 1.19, the share that wiring, switches and the dummy ring add in the drawn
-array. The same estimate gives 54843 um2 for the drawn array itself, 22 % below its drawn area, so the
-estimates are likely low by about as much. The three kit gates at the top level are left out. `make area` prints them (tools/area_estimate.py, on commit
+array. The same estimate gives 54843 um2 for the drawn array itself, 22 % below its drawn area, and
+2388 um2 for one amplifier, half of its drawn 4827 um2, so the estimates of the blocks with many
+transistors are likely lower still. The three kit gates at the top level are left out. `make area` prints them (tools/area_estimate.py, on commit
 ad37b96).
 
 ![drawn first-integrator array](datasheet_array.png)
@@ -197,6 +203,17 @@ The array holds 234 active units in 13 rows of 18 inside a ring of 66 dummy unit
 the mirror image of side p, the halves of each row alternate between the sides, and Cin and Cfb sit in
 the centre row. The two CA centroids (the crosses) lie in the centre row, 0.67 of a pitch (9.4 um)
 apart. The plot takes each unit's nets from the drawn layout's own connectivity.
+
+![drawn amplifier](aalf_ota.png)
+
+The amplifier is drawn once and used twice. From the top, a well tied to vdd holds the top sources, the
+tail and the PMOS cascodes, a well tied to tail holds the input pair, and the substrate below holds the
+NMOS cascodes, a boost amplifier in its own well on each side, and the folding sinks. The top sources and
+the input pair lie in rows of two-finger units ordered ABBA over BAAB, so both halves share one centroid,
+and the folding sinks in ten rows of two units between dummy fingers. The cascodes and boost amplifiers
+of side n are the mirror image of side p. The drawn cell brings each boost output and its cascode gate out
+as separate pins, which aalf_ota_wrapper joins, so a chip team that places the cell must join boostp to
+casgatep and boostn to casgaten.
 
 ## Divider
 
@@ -267,6 +284,4 @@ aalf_model_parameters.svh in their run folders).
 
 | run | what was run |
 |---|---|
-| C | the CI sign-off run (`signoff run signoff/aalf.toml`, .ci/run) of commit f43bc5b on a clean clone, 2026-12-26 (SIGNOFF PASS), whose analog figures equal those of the CI runs of commits 126978e and 32fa3b9 |
-| A | `signoff run signoff/aalf_int1_array.toml` on 2026-12-25 (SIGNOFF PASS), with the same figures in the CI run of 2e40df2 and in run C |
-| P | the CI sign-off run of commit 32fa3b9 on a clean clone, 2026-12-26, from which the plots were drawn |
+| C | the CI run (.ci/run) of commit f0dc0ae on a clean clone, 2026-12-26: `signoff run` of signoff/aalf.toml, signoff/aalf_int1_array.toml and signoff/aalf_ota.toml (SIGNOFF PASS each), and of signoff/aalf_int2_array.toml and signoff/aalf_prefilter.toml (SIGNOFF OPEN, their blocks not drawn yet) |
