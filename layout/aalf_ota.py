@@ -98,9 +98,6 @@ class Row:
     def ends(self):
         return sorted((self.x(0), self.x(self.width)))
 
-    def edge(self, side):
-        return self.top if side == "top" else self.y0
-
 
 def reach(row, k, y):
     """Extend a column's metal1 strip out of the active area to height y."""
@@ -123,7 +120,6 @@ def bus(row, net, y, reach_to=(), width=0.4):
         raise SystemExit(f"error: no column of {net} in the row at y = {row.y0}")
     xs += list(reach_to)
     rect("Metal2", min(xs) - 0.2, y - width / 2, max(xs) + 0.2, y + width / 2)
-    return xs
 
 
 def strap(rows, fingers, line_reach=()):
@@ -268,7 +264,7 @@ for row in (row_t1, row_t2):
         via2(x, row.y0 + dy)
 for row in row_t5:
     x = -topn_lane if row.mirrored else topn_lane
-    source, drain = row.columns[0], row.columns[1]
+    source = row.columns[0]
     bus(row, source, row.y0 + 0.55, (x,), width=0.3)
     via2(x, row.y0 + 0.55)
     lane(x, row.y0 + 0.55, row_t1.y0 + 0.7 if row.mirrored else row_t1.y0 + 3.3)
@@ -327,18 +323,21 @@ for net, x in (("inp", -input_pin_x), ("inn", input_pin_x)):
     lane(x, y, y + 1.0)
     label("Metal3", net, x, y + 0.5)
 
+# source and drain buses of both input rows, above each row's bottom edge
+input_rows_buses = {"tail": 0.9, "foldp": 2.5, "foldn": 4.1}
+
 well_i = (-input_width / 2 - 1.5, row_i2.y0 - 1.2, input_width / 2 + 1.5, row_i1.top + 1.2)
 ring("n", *well_i)
 
 # tail from the tail rows to the input pair and its well ring
 for row in (row_i1, row_i2):
-    for net, dy in (("tail", 0.9), ("foldp", 2.5), ("foldn", 4.1)):
+    for net, dy in input_rows_buses.items():
         bus(row, net, row.y0 + dy, (-fold_lane, fold_lane) if net != "tail" else (0.0,))
 for row in (row_t3, row_t4):
     bus(row, "tail", row.y0 + 1.0, (0.0,))
     via2(0.0, row.y0 + 1.0)
 for row in (row_i1, row_i2):
-    via2(0.0, row.y0 + 0.9)
+    via2(0.0, row.y0 + input_rows_buses["tail"])
 for y in (well_i[1] - 0.4, well_i[3] + 0.4):
     stack(0.0, y)
 lane(0.0, row_t3.y0 + 1.0, well_i[1] - 0.4)
@@ -443,7 +442,6 @@ rect("pSD", -0.42, cascode.y0 - 0.03, 0.42, cascode.top + 0.03)
 rect("Substrate", -0.39, cascode.y0, 0.39, cascode.top)
 for k in range(5):
     square("Cont", 0.0, cascode.y0 + 0.28 + k * 0.36, 0.16)
-tie_bottom = cascode.y0
 
 # vbnc joins both boost amplifiers on metal4
 vbnc_y = boost_rows[False][1].y0 - 0.3 - 0.8
@@ -514,8 +512,8 @@ for mirrored in (False, True):
 # folding nodes from the input pair down through the cascodes to the sinks
 for x, net in ((-fold_lane, "foldp"), (fold_lane, "foldn")):
     for row in (row_i1, row_i2):
-        via2(x, row.y0 + (2.5 if net == "foldp" else 4.1))
-    lane(x, row_i1.y0 + (2.5 if net == "foldp" else 4.1), channel_buses(fold_rows[9].y0 - channel, len(channels) - 1)[net])
+        via2(x, row.y0 + input_rows_buses[net])
+    lane(x, row_i1.y0 + input_rows_buses[net], channel_buses(fold_rows[9].y0 - channel, len(channels) - 1)[net])
     label("Metal3", net, x, row_i2.y0 - 1.0)
 
 ring("p", *outer)
