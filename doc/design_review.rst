@@ -361,6 +361,12 @@ sample.
      - moderate
      - Not done yet.
      - Nothing yet.
+   * - S5
+     - Found later: the datasheet left out the current with rst_n low, the .vvp path in a plain deck and
+       clk's level in the reset test.
+     - minor
+     - Each is stated in the datasheet.
+     - Nothing beyond the text.
 
 Review of the plan after the specification
 ==========================================

@@ -13,7 +13,7 @@ Features:
 - parasitic-insensitive integrators that switch both plates of every cap_cmim, with early phases on the
   summing-node switches
 - passive rhigh and cap_cmim anti-alias prefilter near 4.6 kHz
-- 25 uA from 1.2 V, 1.08 to 1.32 V supply on sg13_lv devices, -20 to 85 C
+- 25 uA from 1.2 V when clocked, 1.08 to 1.32 V supply on sg13_lv devices, -20 to 85 C
 - 69 dB or more of supply ripple rejection at 1 kHz, 1.55 mV output offset sigma without trim
 - a real-valued SystemVerilog model for chip simulations, with parameters from block simulations
 
@@ -47,7 +47,8 @@ and every p1 lasts one clk high phase (3.9 us) in both ranges.
 rst_n low stops clkf after the current clk high phase, ties both summing nodes to vcmi and the OTA
 outputs to VDD/2, and holds the common-mode feedback at its references. After rst_n rises, clkf restarts with a whole
 pulse on the fourth clk rising edge in range A and on the seventh in range B, and the filter starts from
-zero.
+zero. While rst_n is low, the reset dividers of both CMFBs conduct, and the filter draws about 15 uA more
+than when clocked (1.2 V across two dividers of about 160 kOhm), so holding rst_n low saves no power.
 
 The output changes once a filter clock. It is settled at the end of p1, and it kicks for a few hundred
 nanoseconds at each phase edge as CQ and Cfb return to v2 against the load. An ADC samples it in the
@@ -65,7 +66,10 @@ window that ends 50 ns before p1 falls (see Output timing).
 | rst_n | digital input | active low, asynchronous assertion, resets the divider and both integrators |
 
 The top cell is aalf_core (cells/aalf_core.spice). The divider is rtl/aalf_divider.sv on
-sg13g2_stdcell. Its output passes a kit sg13g2_buf_2 before the phase generator.
+sg13g2_stdcell. Its output passes a kit sg13g2_buf_2 before the phase generator. aalf_divider loads the
+logic that make rtl compiles to build/rtl/aalf_divider.vvp. ngspice does not expand the $ROOT of its
+sim_args and lower-cases the path, so a deck outside sign-off must write the path out without capital
+letters, for example as a relative path. Without the file the transient stalls with clkf low.
 
 ## Operating conditions
 
@@ -243,8 +247,10 @@ only at the terminal count, so clkf never carries a shortened pulse.
 The self-checking bench (rtl/aalf_divider_tb.sv) compares clkf with a reference of its own over range
 changes at every count and at 250 points of the clk period in both directions, resets asserted and
 released in both clk phases, 4000 seeded random actions and long runs of both ranges. The reset test
-(rtl/aalf_divider_reset_tb.sv) samples clkf in both ranges from time zero. The die is as large as the
-stock power grid needs, and the cells would take about 700 um2 in a chip's own rows.
+(rtl/aalf_divider_reset_tb.sv) samples clkf in both ranges from time zero with clk low. With clk high at
+time zero, the clock gate's latch leaves clkf unknown until clk first falls, whatever rst_n does, while
+the analog reset holds both integrators. The die is as large as the stock power grid needs, and the
+cells would take about 700 um2 in a chip's own rows.
 
 ![routed divider](aalf_divider_layout.png)
 
